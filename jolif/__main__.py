@@ -1,0 +1,5 @@
+import sys
+
+from jolif.cli import main
+
+sys.exit(main())

@@ -1,0 +1,46 @@
+import argparse
+import json
+import shutil
+import sys
+from pathlib import Path
+
+from jolif import kit, mixer, netlist, rules, spec
+from jolif.layout import mixer as mixer_layout
+from jolif.layout.primitives import LayoutError
+
+
+def build(design: Path, out: Path) -> None:
+    # everything is computed before the first file is written
+    inputs = spec.load(design)
+    sizes = mixer.size(inputs)
+    mixer.check(sizes)
+    cell = netlist.mixer_cell(sizes)
+    bench = netlist.hd3_bench(inputs, sizes["vcm"])
+
+    netlist.write(out / "mixer" / "sizing.json", json.dumps(sizes, indent=2) + "\n")
+    netlist.write(out / "spice" / "ifsdm_mixer.spice", cell)
+    netlist.write(out / "benches" / "mixer_hd3.sp", bench)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    mixer_layout.draw_mixer(sizes, str(out / "gds" / "ifsdm_mixer.gds"))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="jolif")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="size, netlist and draw the design")
+    make.add_argument("design", type=Path)
+    make.add_argument("--out", type=Path, default=kit.ROOT / "build")
+    make.add_argument("--benches", type=Path, help="also copy the bench decks into this folder")
+    args = parser.parse_args(argv)
+
+    try:
+        build(args.design, args.out)
+    except (spec.SpecError, mixer.MixerError, rules.RuleError, LayoutError, kit.KitError) as error:
+        print(f"jolif: {error}", file=sys.stderr)
+        return 2
+    if args.benches:
+        args.benches.mkdir(parents=True, exist_ok=True)
+        for deck in sorted((args.out / "benches").glob("*.sp")):
+            shutil.copyfile(deck, args.benches / deck.name)
+    print(f"jolif: built {args.design} into {args.out}")
+    return 0
