@@ -1,0 +1,4 @@
+mixer_hd3 parameters without nclk
+.param fclk=25.6e6 nskip=16 kbb=5
+vgp outp 0 1.0
+.end
