@@ -1,0 +1,360 @@
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from jolif import kit, ngspice, rules
+
+BOLTZMANN = 1.380649e-23
+GRID_UM = 0.005
+
+# full-scale ratio k assumed until the loop synthesis fixes it
+K_PROVISIONAL = 0.8
+
+# in-band noise of the input resistors and switches, against the DAC-equivalent amplitude;
+# half of the -92 dB resistor share, the other half goes to the DAC resistors
+INPUT_NOISE_DB = -95.0
+NOISE_TEMP_C = 27.0
+
+# HD3 estimate must stay this far below the specification's limit
+MARGIN_DB = 10.0
+
+# the input resistor's own term stays this far below the limit, leaving the rest to the switch
+RESISTOR_MARGIN_DB = 20.0
+
+# vcm sits at the floor of its 1.0 V to 1.2 V window: the switch overdrive at ss_hot
+# and the first opamp's PMOS pair both gain from a low vcm
+VCM = 1.0
+
+SWITCH_L_UM = 0.5
+SWITCH_W_MIN_UM = 0.42
+SWITCH_W_MAX_UM = 200.0
+FINGER_W_MAX_UM = 5.0
+WIDTH_STEP_UM = 0.05
+RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+RESISTOR_BENDS = 1
+
+# switch law sweep around vcm
+SWEEP_SPAN_V = 0.25
+SWEEP_STEP_V = 0.0002
+
+PHASE_POINTS = 256
+
+
+class MixerError(RuntimeError):
+    pass
+
+
+def hd3_limit_db(limits=kit.LIMITS) -> float:
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    for row in table.get("spec", []):
+        if row.get("name") == "mixer_hd3":
+            return float(row["max"])
+    raise MixerError(f"{limits} has no mixer_hd3 row")
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+# switch law
+
+@dataclass(frozen=True)
+class SwitchLaw:
+    """Static current of one on-switch against the voltage across it, source held at vcm."""
+    voltage: np.ndarray
+    current: np.ndarray
+
+    @property
+    def ron(self) -> float:
+        middle = len(self.voltage) // 2
+        slope = (self.current[middle + 1] - self.current[middle - 1]) / (self.voltage[middle + 1] - self.voltage[middle - 1])
+        return 1.0 / slope
+
+    def drop(self, current: np.ndarray) -> np.ndarray:
+        if np.any(np.abs(current) > min(abs(self.current[0]), abs(self.current[-1]))):
+            raise MixerError("switch current leaves the swept range, widen the sweep")
+        return np.interp(current, self.current, self.voltage)
+
+
+def switch_law(corner: kit.Corner, width: float, fingers: int, vcm: float = VCM) -> SwitchLaw:
+    deck = f"""* switch law at {corner.name}
+{kit.model_header(corner)}
+vg g 0 {{vdd}}
+vs s 0 {vcm}
+vd d 0 {vcm}
+xm d g s 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l={SWITCH_L_UM} nf={fingers}
+.options reltol=1e-6 abstol=1e-15
+.control
+dc vd {vcm - SWEEP_SPAN_V:.4f} {vcm + SWEEP_SPAN_V:.4f} {SWEEP_STEP_V}
+print -i(vd)
+.endc
+.end
+"""
+    output = ngspice.run(deck, name="switch_law")
+    rows = []
+    for line in output.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0].isdigit():
+            rows.append((float(parts[1]), float(parts[2])))
+    expected = int(round(2 * SWEEP_SPAN_V / SWEEP_STEP_V)) + 1
+    if len(rows) != expected:
+        raise MixerError(f"switch law at {corner.name}: read {len(rows)} of {expected} sweep points")
+    data = np.array(rows)
+    voltage = data[:, 0] - vcm
+    current = data[:, 1]
+    if np.any(np.diff(current) <= 0):
+        raise MixerError(f"switch law at {corner.name} is not monotonic")
+    return SwitchLaw(voltage, current)
+
+
+# resistor law
+
+@dataclass(frozen=True)
+class ResistorLaw:
+    """Linear resistance at the corner and the body's cubic term, V = r0 I + r3 I^3."""
+    r0: float
+    r3: float
+
+
+def voltco_parameters() -> dict[str, float]:
+    text = (kit.kit_path() / "continuous" / "models_resistors.spice").read_text()
+    start = text.find(".subckt  sky130_fd_pr__res_xhigh_po ")
+    if start < 0:
+        start = text.find(".subckt sky130_fd_pr__res_xhigh_po ")
+    if start < 0:
+        raise MixerError("the kit has no sky130_fd_pr__res_xhigh_po model")
+    body = text[start:text.find(".ends", start)]
+    found = {}
+    for name in ("bp2", "bq2", "bp22", "bp23"):
+        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", body)
+        if match is None:
+            raise MixerError(f"the res_xhigh_po model has no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def body_coefficient(width: float, length: float) -> float:
+    """rho2 of R = R0 (1 + rho2 V^2), V across the body, from the kit's voltage coefficient.
+
+    The model scales the body by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2), whose
+    expansion for small V is 1 + bp2 bq2^2 Efac^2 V^2 / 2.
+    """
+    par = voltco_parameters()
+    leff = length - 0.0592
+    efac = (1 + par["bp22"] / width + par["bp23"] * min(0.2, leff - 0.5) * math.log(leff / width)) / leff
+    return par["bp2"] * par["bq2"] ** 2 * efac ** 2 / 2
+
+
+def resistance(corner: kit.Corner, tag: str, length: float) -> float:
+    deck = f"""* resistor at {corner.name}
+{kit.model_header(corner)}
+va a 0 1.001
+vb b 0 1.0
+xr a b 0 sky130_fd_pr__res_xhigh_po_{tag} l={length}
+.control
+op
+print (v(a)-v(b))/i(va)
+.endc
+.end
+"""
+    output = ngspice.run(deck, name="resistance")
+    for line in output.splitlines():
+        if "=" in line and "/i(va)" in line:
+            return -float(line.split("=")[1])
+    raise MixerError(f"resistance of l={length} at {corner.name} not printed")
+
+
+def resistor_law(corner: kit.Corner, tag: str, length: float) -> ResistorLaw:
+    r0 = resistance(corner, tag, length)
+
+    # the heads are a few tens of ohms, so the body carries nearly all of r0
+    rho2 = body_coefficient(RESISTOR_WIDTHS[tag], length)
+    return ResistorLaw(r0, rho2 * r0 ** 3)
+
+
+# estimate
+#
+# One side of the mixer is the input resistor in series with the on-switch, driven by
+# A sin(theta) against the virtual ground, so A sin = r0 I + r3 I^3 + x(I), with x(I) the
+# switch drop from its static law. The law is odd and even in I; its odd part holds
+# the cubic term of the channel and an I|I| term from the lateral field (velocity
+# saturation), which dominates for small switches and is why the whole swept law is used
+# rather than a Taylor series around zero. The even part cancels between the two sides.
+# The loop is solved on a phase grid and the third Fourier coefficient of I gives HD3 at IF.
+#
+# Commutation by the +-1 LO multiplies the IF current by (4/pi)(sin + sin3/3 + ...). The
+# fundamental at fLO + fbb comes down with 4/pi / 2, its third harmonic at 3fLO + 3fbb with
+# the LO's third harmonic, 4/(3 pi) / 2. Baseband HD3 is therefore the IF figure less
+# 20 log10(3).
+
+BASEBAND_DB = -20 * math.log10(3)
+
+
+def series_hd3(amplitude: float, law: SwitchLaw | None, resistor: ResistorLaw, r3_on: bool = True) -> float:
+    theta = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    drive = amplitude * np.sin(theta)
+    ron = law.ron if law is not None else 0.0
+    linear = resistor.r0 + ron
+    r3 = resistor.r3 if r3_on else 0.0
+    current = drive / linear
+    for _ in range(200):
+        drop = law.drop(current) - ron * current if law is not None else 0.0
+        updated = (drive - drop - r3 * current ** 3) / linear
+        change = np.max(np.abs(updated - current))
+        current = updated
+        if change < 1e-15 * amplitude / linear:
+            break
+    else:
+        raise MixerError("the series loop did not converge")
+    spectrum = np.fft.rfft(current) / (PHASE_POINTS / 2)
+    ratio = abs(spectrum[3]) / abs(spectrum[1])
+    return 20 * math.log10(max(ratio, 1e-30)) + BASEBAND_DB
+
+
+@dataclass(frozen=True)
+class Estimate:
+    corner: str
+    ron: float
+    r0: float
+    switch_db: float
+    resistor_db: float
+    total_db: float
+
+
+def estimate(corner: kit.Corner, sizes: dict, amplitude: float) -> Estimate:
+    switch = sizes["switch"]
+    resistor = sizes["resistor"]
+    law = switch_law(corner, switch["w"], switch["nf"], sizes["vcm"])
+    res = resistor_law(corner, resistor["tag"], resistor["l"])
+    linear_res = ResistorLaw(res.r0, 0.0)
+    return Estimate(
+        corner=corner.name,
+        ron=law.ron,
+        r0=res.r0,
+        switch_db=series_hd3(amplitude, law, linear_res),
+        resistor_db=series_hd3(amplitude, None, res),
+        total_db=series_hd3(amplitude, law, res),
+    )
+
+
+def estimates(sizes: dict, amplitude: float) -> list[Estimate]:
+    with ThreadPoolExecutor(max_workers=len(kit.corners())) as pool:
+        return list(pool.map(lambda item: estimate(item, sizes, amplitude), kit.corners()))
+
+
+# sizing
+
+def noise_resistance(full_scale: float, bandwidth: float) -> float:
+    """Largest input resistance per side, switch included, for the input noise share."""
+    dac_amplitude = full_scale / K_PROVISIONAL
+    signal = dac_amplitude ** 2 / 2
+    kelvin = NOISE_TEMP_C + 273.15
+
+    # two resistors in series across the differential input
+    return signal * 10 ** (INPUT_NOISE_DB / 10) / (4 * BOLTZMANN * kelvin * 2 * bandwidth)
+
+
+def length_for(tag: str, target: float, typical: kit.Corner) -> float:
+    # the model is affine in l, so two points give the length exactly
+    first, second = 10.0, 20.0
+    low = resistance(typical, tag, first)
+    high = resistance(typical, tag, second)
+    slope = (high - low) / (second - first)
+    length = first + (target - low) / slope
+    if length < 0.5:
+        raise MixerError(f"resistor of {target:.0f} ohm is shorter than the kit allows at width {tag}")
+    return snap(length)
+
+
+def fingers(width: float) -> int:
+    return max(1, math.ceil(width / FINGER_W_MAX_UM - 1e-9))
+
+
+def switch_passes(width: float, tag: str, length: float, amplitude: float, bound: float) -> tuple[bool, list[Estimate]]:
+    sizes = {"vcm": VCM, "switch": {"w": width, "nf": fingers(width)}, "resistor": {"tag": tag, "l": length}}
+    found = estimates(sizes, amplitude)
+    ok = all(item.switch_db <= bound and item.total_db <= bound for item in found)
+    return ok, found
+
+
+def smallest_switch(tag: str, length: float, amplitude: float, bound: float) -> float:
+    """Smallest passing width: the kit minimum, or else the smallest passing multiple of 50 nm."""
+    if switch_passes(SWITCH_W_MIN_UM, tag, length, amplitude, bound)[0]:
+        return SWITCH_W_MIN_UM
+
+    def width(step: int) -> float:
+        return round(step * WIDTH_STEP_UM, 3)
+
+    low = math.ceil(SWITCH_W_MIN_UM / WIDTH_STEP_UM - 1e-9)
+    high = low
+    while not switch_passes(width(high), tag, length, amplitude, bound)[0]:
+        low = high
+        high *= 2
+        if width(high) > SWITCH_W_MAX_UM:
+            raise MixerError(f"no switch up to {SWITCH_W_MAX_UM} um meets {bound} dB")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if switch_passes(width(middle), tag, length, amplitude, bound)[0]:
+            high = middle
+        else:
+            low = middle
+    return width(high)
+
+
+def size(spec) -> dict:
+    if spec.full_scale_v is None:
+        raise MixerError("the mixer needs a declared full scale until the loop synthesis chooses one")
+    limit = hd3_limit_db()
+    bound = limit - MARGIN_DB
+    amplitude = spec.full_scale_v / 2
+    typical = kit.corner("tt")
+    total = noise_resistance(spec.full_scale_v, spec.bandwidth_hz)
+
+    # resistor: narrowest width whose own term meets its share, then the switch, twice
+    # because the switch's on-resistance comes out of the noise budget
+    ron = 0.0
+    for _ in range(2):
+        target = total - ron
+        chosen = None
+        for tag in RESISTOR_WIDTHS:
+            length = length_for(tag, target, typical)
+            res_terms = [series_hd3(amplitude, None, resistor_law(item, tag, length)) for item in kit.corners()]
+            if max(res_terms) <= limit - RESISTOR_MARGIN_DB:
+                chosen = (tag, length)
+                break
+        if chosen is None:
+            raise MixerError("no res_xhigh_po width keeps its own HD3 term within its share")
+        tag, length = chosen
+        width = smallest_switch(tag, length, amplitude, bound)
+        ron = switch_law(typical, width, fingers(width)).ron
+
+    sizes = {
+        "vcm": VCM,
+        "amplitude": amplitude,
+        "noise_resistance": total,
+        "switch": {"w": width, "l": SWITCH_L_UM, "nf": fingers(width)},
+        "resistor": {"tag": tag, "w": RESISTOR_WIDTHS[tag], "l": length, "bends": RESISTOR_BENDS},
+    }
+    sizes["estimates"] = [item.__dict__ for item in estimates(sizes, amplitude)]
+    return sizes
+
+
+def devices(sizes: dict) -> list[tuple[str, str, dict]]:
+    switch = sizes["switch"]
+    resistor = sizes["resistor"]
+    found = []
+    for name in ("xrp", "xrn"):
+        found.append((name, f"sky130_fd_pr__res_xhigh_po_{resistor['tag']}", {"l": resistor["l"]}))
+    for name in ("xm1", "xm2", "xm3", "xm4"):
+        found.append((name, "sky130_fd_pr__nfet_g5v0d10v5", {"w": switch["w"], "l": switch["l"], "nf": switch["nf"]}))
+    return found
+
+
+def check(sizes: dict) -> None:
+    vmax = max(item.vdd for item in kit.corners())
+    rules.check_all(devices(sizes), vmax)

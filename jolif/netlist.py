@@ -1,0 +1,62 @@
+from pathlib import Path
+
+import jinja2
+
+from jolif import kit
+
+TEMPLATES = kit.ROOT / "templates"
+
+# mixer_hd3 record: 1024 clocks after 16 of start-up, tone on bin 4 (100 kHz, in band)
+HD3_CLOCKS = 1024
+HD3_SKIP = 16
+HD3_BIN = 4
+
+# ideal LO drive: 10 ps edges and a 20 ps gap, so the bench holds the cell's own static distortion
+LO_EDGE = 10e-12
+LO_GAP = 20e-12
+
+HD3_MAX_STEP = 0.5e-9
+
+
+def environment() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def number(value: float) -> str:
+    return f"{value:.9g}"
+
+
+def mixer_cell(sizes: dict) -> str:
+    switch = sizes["switch"]
+    resistor = sizes["resistor"]
+    return environment().get_template("ifsdm_mixer.spice.j2").render(
+        sw={"w": number(switch["w"]), "l": number(switch["l"]), "nf": switch["nf"]},
+        res={"wtag": resistor["tag"], "l": number(resistor["l"])},
+    )
+
+
+def hd3_bench(spec, vcm: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP, tone_bin: int = HD3_BIN) -> str:
+    fclk = spec.sampling_rate_hz
+    period = 1 / fclk
+    lo_period = 1 / spec.lo_frequency_hz
+    fbb = tone_bin * fclk / clocks
+    return environment().get_template("mixer_hd3.sp.j2").render(
+        fclk=number(fclk), nclk=clocks, nskip=skip, kbb=tone_bin,
+        vcm=number(vcm),
+        amplitude=number(spec.full_scale_v / 2), minus_amplitude=number(-spec.full_scale_v / 2),
+        fif=number(spec.lo_frequency_hz + fbb),
+        lo_delay=number(0.75 * period + LO_GAP / 2),
+        lo_delay_n=number(0.75 * period + LO_GAP / 2 + lo_period / 2),
+        edge=number(LO_EDGE),
+        lo_high=number(lo_period / 2 - LO_GAP - 2 * LO_EDGE),
+        lo_period=number(lo_period),
+        step=number(HD3_MAX_STEP),
+        stop=number((skip + clocks + 0.5) * period),
+        max_step=number(HD3_MAX_STEP),
+    )
+
+
+def write(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)

@@ -1,0 +1,13 @@
+from pathlib import Path
+
+from jolif import kit, measure, netlist, ngspice
+
+
+def mixer_hd3(spec, sizes: dict, corner: kit.Corner, folder: Path, clocks: int = netlist.HD3_CLOCKS,
+              skip: int = netlist.HD3_SKIP, tone_bin: int = netlist.HD3_BIN, cell: str | None = None) -> float:
+    """HD3 of the schematic cell in the mixer_hd3 deck at one corner, read as the post script reads it."""
+    title, body = netlist.hd3_bench(spec, sizes["vcm"], clocks, skip, tone_bin).split("\n", 1)
+    cell = netlist.mixer_cell(sizes) if cell is None else cell
+    deck = "\n".join([title, kit.model_header(corner), cell, body])
+    ngspice.run(deck, folder, name="run")
+    return measure.run_hd3_db(folder)
