@@ -1,0 +1,211 @@
+Design review
+=============
+
+The plan of the modulator was reviewed before any design work began. The
+reviewers had no part in the plan and worked only from the requirements and the
+plan itself. They looked for failures in normal operation, at limits, errors and
+mode changes, and in the budgets, by reading and by short hand calculations
+(discrete-time loop simulations, single-device ngspice operating points and
+ngspice timing of small decks). Each finding was confirmed before the plan was
+changed, and no limit, row, corner or fault was eased to close a finding.
+
+First review
+------------
+
+Table 1 gives each finding with the fix carried into the plan and the test or
+run of this project that covers it.
+
+.. list-table:: Table 1. First review of the plan
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 0 dBFS at the DAC level, two tones at -6 dBFS each reach a 0 dBFS
+       envelope peak, above the stable limit of the single-bit loop (about
+       -1.75 dBFS at an out-of-band gain of 1.5). The ideal loop diverges
+       within 650 to 1700 clocks, and a lower gain or clipping leaves IM3
+       between -61 and -47 dBc. Limiting the third integrator could not lower
+       the order, because the feedforward sum was formed at its output.
+     - high
+     - 0 dBFS is declared at k times the DAC-equivalent amplitude. The tool
+       chooses k (about 0.8) and the out-of-band gain (about 1.3 to 1.4) so
+       that the ideal loop holds two -6 dBFS tones below -84 dBc at every RC
+       corner. The feedforward sum moves to a passive network at the
+       comparator input, and limiters across C2 and C3 restore the loop after
+       overload. Dynamic range is measured against the same full scale.
+     - Discrete-time two-tone IM3 and MSA in ``jolif/ntf.py`` at every RC
+       corner (not built yet). The ``twotone`` and ``stability`` benches at
+       three corners (not built yet).
+   * - R2
+     - With the LO at fs/2 and its edges at a fixed phase, a charge error that
+       is equal at both LO transitions only changes the DAC gain. The planned
+       symmetric 1 ns overlap moved SNDR by about 0.2 dB, so that fault could
+       not fail ``sndr_peak``. Only the difference between the two transitions
+       folds the noise around fs/2 into the band. A one-sided 1 ns overlap
+       limits SNDR to about 47 dB, and 50 ps to 100 ps of asymmetry limits it
+       to 73 dB to 67 dB.
+     - high
+     - The overlap fault follows the overlapping LO scheme of
+       *Continuous-Time Sigma-Delta Modulation for A/D Conversion in Radio
+       Receivers*, section 4.3.3, in which one transition overlaps and the
+       other keeps its gap. Its length is set from the SNDR the tool predicts.
+       ``jolif/mixer.py`` computes the error of each transition and the
+       alternating part, and bounds the rise and fall asymmetry allowed in
+       the LO driver. The symmetric overlap stays as a listed case that is
+       expected to miss.
+     - Per-transition charge-error expressions in ``jolif/mixer.py`` against
+       simulated DAC-charge integrals (not built yet). The ``modulator`` bench
+       with the one-sided overlap fault ``lo_overlap_stretched``, and with the
+       symmetric overlap listed as an expected miss (not built yet).
+   * - R3
+     - The resonator resistor was fed from the third integrator output, which
+       also carried the feedforward sum, so it fed back the first and second
+       states as well. The NTF zeros moved inside the unit circle (radius
+       0.997) and in-band noise rose by 0.7 dB to 0.9 dB, which a 40-sample
+       impulse-invariance comparison did not detect.
+     - medium
+     - The feedforward sum is formed in a separate network, and the resonator
+       sees only the third state. ``jolif/loop.py`` models the topology as
+       built, and impulse invariance is compared over at least 2048 samples.
+     - Eigenvalues of the realised state matrix and an ``.ac`` notch check of
+       the loop-filter netlist (not built yet).
+   * - R4
+     - With ``vcm`` at 1.65 V the mixer switches keep only about 0.25 V of
+       overdrive at ss_hot, where the LO high level is 3.0 V. Ron rises from
+       644 ohm at tt to 2.8 kohm, and a switch sized for -95 dB at tt gives
+       about -80 dB at ss_hot before the voltage coefficient of res_xhigh_po
+       is added. A bench with a fixed 3.3 V LO would hide this.
+     - high
+     - The switch is sized at ss_hot with the LO high level at that corner's
+       supply, ``vcm`` is 1.0 V, and the ideal LO of the ``mixer_hd3`` bench
+       swings to ``{vdd}``.
+     - Built. ``tests/test_mixer.py::test_estimate_against_transient``
+       compares the HD3 estimate of ``jolif/mixer.py`` with an ngspice
+       transient of the schematic cell at tt, ss_hot and ff_cold, within
+       3 dB. The ``mixer_hd3`` row of signoff checks the extracted cell at
+       three corners, and the fault ``mixer_quarter_width`` must fail that
+       row.
+   * - R5
+     - Run time did not close. A 30-inverter chain took 3.6 min per 2048
+       clocks, one res_xhigh_po body costs about as much as six transistors,
+       and the planned top (about 190 transistors and at least 10 bodies)
+       would take 8 min to 16 min per run. About 25 runs of the top would not
+       fit in 120 core-minutes of CI.
+     - high
+     - Recounted to about 19 run-equivalents. One 2048-clock run must take at
+       most 3 min on one core, and the top is held to about 110 transistors and
+       12 resistor bodies (one bent body per resistor arm, common-mode loops
+       without resistors, capacitance-only extraction, one ``trnoise`` source
+       per noisy pair). Own checks add no transistor-level run of the top to
+       CI.
+     - Timing proxy of the top, run before layout (not built yet). The
+       seconds of each check, which CI already prints.
+   * - R6
+     - Every path of the feedforward loop passes integrator 1, so doubling
+       its DAC resistor halves the full-scale feedback. A fault rebuild that
+       regenerated the benches from the patched sizes would halve the dBFS
+       scale with it, and ``msa_dbfs`` would still pass.
+     - medium
+     - Stimulus levels are taken from the full scale declared in volts,
+       never from the sized resistors. A fault patch changes only the cell
+       netlist and layout.
+     - Built. The stimulus in volts comes from ``designs/ifsdm.toml``, and
+       ``tests/test_faults.py`` checks that the patched build of
+       ``mixer_quarter_width`` leaves every bench deck byte-identical. The
+       ``first_resistor_doubled`` fault comes later (not built yet).
+   * - R7
+     - At 1.0 mW opamp 1 cannot deliver its peak output current. The DAC
+       pulse, the input current at a 0 dBFS peak and the next-stage loads need
+       115 uA to 125 uA per side at ss_hot, against about 116 uA left in a
+       class-A output branch. The branch cuts off and slews on envelope peaks,
+       which degrades IM3.
+     - medium
+     - Opamp 1 is sized from its peak output current with 30 % headroom at
+       ss_hot, or given a class-AB output, at about 1.25 mW. The other shares
+       are trimmed, and the total is stated at ff_cold with every share
+       scaled (about 2.6 mW against 3 mW).
+     - Opamp 1 peak-current bench at every corner (not built yet).
+   * - R8
+     - The jitter share was optimistic. Each return-to-zero pulse has two
+       independent edges, so 4.5 ps rms gives about 84.8 dB rather than
+       86 dB. The noise total becomes -82 dB to -83 dB and the dynamic range
+       about 81 dB at k = 0.8.
+     - low
+     - ``jolif/noise.py`` counts two edges per pulse plus the LO term, and the
+       tool chooses the DAC duty and resistor values with it. ``make long``
+       confirms the dynamic range at 8192 clocks.
+     - Jitter estimate with two edges per pulse against a run of the
+       behavioural model (not built yet).
+
+Second review
+-------------
+
+A second review of the plan found the cases in Table 2 by reading the plan and
+the specification, with nothing simulated. A rule that is not built yet stays on
+the pending list (``signoff/pending``) under the key given.
+
+.. list-table:: Table 2. Second review of the plan
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Status and coverage
+   * - 1
+     - The feedforward sum is formed by capacitors at the comparator input,
+       so nothing sets the DC level of the comparator inputs. In simulation
+       the operating point fixes it, but on silicon the starting charge and
+       junction leakage set it (1 pA on 200 fF drifts by 5 V/s). A bias
+       resistor large enough to stay out of the loop places a high-pass pole
+       inside the band.
+     - high
+     - Both plates of every summing capacitor are precharged to ``vcm`` on
+       every clock after the decision. The plates away from the comparator
+       are then connected to the integrator outputs before the comparator
+       samples. The loop synthesis models this phase, and the device budget
+       counts its switches.
+     - Not built yet (summing network, built with the integrators). Pending
+       under ``plan:cell:integrators``.
+   * - 2
+     - The maximum stable input is judged by bounded states, which the
+       limiters guarantee even after third-order operation is lost.
+       ``msa_dbfs`` could read 0 dBFS for a loop that lost noise shaping at
+       -8 dBFS, and the ``first_resistor_doubled`` fault (the first
+       integrator's DAC resistor pair at twice its value) could escape.
+     - high
+     - A step counts as stable only if no limiter conducts and every
+       integrator stays within its planned linear swing (70 % of 0.8 V) for at
+       least one full baseband period. ``msa_dbfs`` is the last step before
+       the first step that fails.
+     - Not built yet (``stability`` bench). Pending under
+       ``ifsdm:spec:msa``.
+   * - 3
+     - A modulator that stays in a limit cycle after overload passes every
+       row, because no row reads ``recovery_clocks``.
+     - medium
+     - Linear operation at -6 dBFS must return within 256 clocks after the
+       overload step. Otherwise the ``stability`` bench prints no valid
+       ``msa_dbfs``, so the ``msa`` row fails.
+     - Not built yet (``stability`` bench). Pending under
+       ``ifsdm:spec:msa``.
+   * - 4
+     - At an LO other than fs/2 (fs/4, for example) a charge error that is
+       equal at both LO transitions falls on every second DAC pulse and folds
+       the noise around fs/2 into the band. A bound on the alternating part
+       alone (half the difference between the two transitions) reads zero.
+     - medium
+     - The specification reader refuses an LO frequency other than half the
+       sampling rate. When the charge-error module is built, it will compute
+       the error of each successive DAC pulse from both transitions for the
+       given LO-to-clock ratio and bound the noise it folds into the band,
+       symmetric part included.
+     - Refusal built in ``jolif/spec.py`` and tested by
+       ``tests/test_spec.py::test_lo_at_quarter_rate``. The general bound is
+       not built yet, pending under ``plan:invariant:charge_errors``.

@@ -1,0 +1,116 @@
+Mixer cell ifsdm_mixer
+======================
+
+The mixer converts the IF input to baseband currents in the first integrator's virtual-ground nodes. Each input line drives one ``res_xhigh_po`` resistor, and four ``nfet_g5v0d10v5`` switches commutate the two resistor currents between ``outp`` and ``outn`` at the LO rate (*Continuous-Time Sigma-Delta Modulation for A/D Conversion in Radio Receivers*, section 4.3.1). The switches carry no bias current, so the mixer draws no power of its own.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - input
+     - IF input, common mode at ``vcm``
+   * - ``lop``, ``lon``
+     - input
+     - non-overlapping LO phases, high level at ``vdd``
+   * - ``outp``, ``outn``
+     - output
+     - currents into the virtual-ground nodes of the first integrator
+   * - ``vss``
+     - supply
+     - substrate, switch bodies and guard rings
+
+Each resistor's ``r1`` terminal faces the switches. The kit's resistor model scales the body with the potential of ``r1`` against the substrate, and that node stays near ``vcm``.
+
+Sizing
+------
+
+The tool sizes the cell in ``jolif/mixer.py`` from the declared full scale and the corners of the specification.
+
+``vcm`` is placed at 1.0 V, the floor of its window, because the switch overdrive at ss_hot (3.0 V LO high level, 125 C, body effect from a source at ``vcm``) and the headroom of the first opamp's PMOS input pair both improve as ``vcm`` falls.
+
+The input resistance follows from the noise share of the input pair, -95 dB against the DAC-equivalent amplitude in the 200 kHz band at 27 C, half of the -92 dB resistor budget. Until the loop synthesis fixes the full-scale ratio, k is taken as 0.8, so the provisional 1.25 V full scale gives a DAC-equivalent amplitude of 1.5625 V and at most 58.2 kohm per side, switch included. The switch's on-resistance at tt is taken out of that figure before the resistor length is set.
+
+The resistor width is the narrowest that keeps the resistor's own HD3 term 20 dB below the specification's limit at every corner. The switch width is the smallest multiple of 50 nm (or the kit minimum of 0.42 um) for which both the switch's own term and the combined estimate stay 10 dB below the limit at every corner, with the LO high level at each corner's supply. Asking the switch term to meet the bound alone keeps the design from resting on a cancellation between the switch and the resistor, which have opposite signs.
+
+HD3 estimate
+------------
+
+One side of the mixer is the input resistor in series with the on-switch, driven by the IF tone against an ideal virtual ground. The switch law is the static current of the kit device against the voltage across it, swept in ngspice with the source at ``vcm`` and the gate at the corner supply. Its odd part holds the channel's cubic term and an I|I| term from the lateral field, and the latter dominates for small switches, so the swept law is used whole rather than a Taylor series around zero. The resistor law is R0 (1 + rho2 V^2) across the body, where rho2 = bp2 bq2^2 Efac^2 / 2 follows from the expansion of the kit model's voltage coefficient for small V, and R0 is the kit model's resistance at the corner. The series loop is solved on a phase grid of 256 points, and the third Fourier coefficient of the current gives HD3 at IF.
+
+Commutation multiplies the IF current by a square wave whose third harmonic is a third of its fundamental. The tone at the LO frequency plus the baseband frequency comes down with the fundamental, and its third harmonic with the LO's third harmonic, so baseband HD3 is the IF figure less 9.54 dB.
+
+The even part of the switch law cancels between the two sides, so the estimate leaves it out.
+
+Bench mixer_hd3
+---------------
+
+The bench holds the cell with an ideal virtual ground at ``vcm`` on both outputs and an ideal LO that swings to ``{vdd}`` with 10 ps edges and a 20 ps gap, its transitions 3Ts/4 after the clock edges. The IF tone is the declared full scale, on the LO frequency plus bin 4 of a 1024-clock record (100 kHz), after 16 clocks of start-up. The post script integrates the differential output current over each clock period, as the first integrator does, and reads HD3 from a coherent Hann-windowed spectrum of the 1024 charges.
+
+The ideal LO keeps the bench on the cell's own distortion. With LO edges of 0.1 ns and a 0.2 ns gap, a further term appears that depends on the edges and the gap rather than on the switch law. It belongs to the LO driver, which must bound it, and it stays on the pending list under ``plan:cell:lo_driver``.
+
+Results
+-------
+
+Sizes from ``make build`` on ``designs/ifsdm.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Switches
+     - ``nfet_g5v0d10v5``, w = 1.7 um, l = 0.5 um, one finger, each in a closed p-tap ring
+   * - Resistors
+     - ``res_xhigh_po_0p69``, l = 17.8 um, one body with one bend
+   * - ``vcm``
+     - 1.0 V
+   * - Cell
+     - 245.95 um2 (``signoff run signoff/ifsdm.toml``)
+
+HD3 at the declared full scale, in dB. The estimate and its switch and resistor terms come from ``make build`` (``build/mixer/sizing.json``), the schematic transient from ``tests/test_mixer.py::test_estimate_against_transient`` (``build/mixer/estimate_vs_transient.json``), and the extracted figure from ``signoff run signoff/ifsdm.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ron (ohm)
+     - R0 (kohm)
+     - Switch term
+     - Resistor term
+     - Estimate
+     - Schematic transient
+     - Extracted cell
+   * - tt
+     - 1969
+     - 56.1
+     - -96.5
+     - -100.7
+     - -103.6
+     - -103.4
+     - -98.5
+   * - ss_hot
+     - 3643
+     - 64.5
+     - -90.4
+     - -100.7
+     - -93.0
+     - -92.8
+     - -90.6
+   * - ff_cold
+     - 1239
+     - 47.7
+     - -100.6
+     - -100.7
+     - -122.3
+     - -115.3
+     - -107.7
+
+The limit is -80 dB. The estimate agrees with the schematic transient within 3 dB at tt and ss_hot. At ff_cold the switch and resistor terms nearly cancel, so the combined figure there rests on small terms that the estimate leaves out, and the two differ by 7.1 dB. That case stays in the test suite as a listed miss (``miss:test:estimate_against_transient_ff_cold``). The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -100.1 dB against an estimate of -100.6 dB. The extracted cell reads 2.2 dB above the schematic transient at ss_hot, the worst corner, and 7.6 dB above it at ff_cold.
+
+The fault ``mixer_quarter_width`` writes the switches at 0.425 um. In the same sign-off run the extracted cell then reads -79.56 dB to -66.58 dB over the three corners and fails the row at each.
