@@ -334,6 +334,7 @@ def size(spec) -> dict:
         ron = switch_law(typical, width, fingers(width)).ron
 
     sizes = {
+        "provisional": spec.full_scale_provisional,
         "vcm": VCM,
         "amplitude": amplitude,
         "noise_resistance": total,

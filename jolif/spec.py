@@ -115,6 +115,14 @@ class _Reader:
             problem = str(err)
         self.fail(key, problem)
 
+    def bounded(self, key: str, bounds: tuple[str, str]) -> Decimal:
+        value = self.quantity(key)
+        table, name = key.split(".")
+        low, high = (parse_quantity(text, SCHEMA[table][name]) for text in bounds)
+        if not low <= value <= high:
+            self.fail(key, f"{self.raw(key)!r} is outside {bounds[0]} to {bounds[1]}")
+        return value
+
     def integer(self, key: str) -> int:
         value = self.raw(key)
         if isinstance(value, bool) or not isinstance(value, int):
@@ -154,11 +162,7 @@ def load(path) -> Spec:
     reader.check_keys()
 
     # signal
-    bandwidth = reader.quantity("signal.bandwidth")
-    low, high = (parse_quantity(text, "Hz") for text in BANDWIDTH_RANGE)
-    if not low <= bandwidth <= high:
-        text = reader.raw("signal.bandwidth")
-        reader.fail("signal.bandwidth", f"{text!r} is outside {BANDWIDTH_RANGE[0]} to {BANDWIDTH_RANGE[1]}")
+    bandwidth = reader.bounded("signal.bandwidth", BANDWIDTH_RANGE)
 
     sampling_rate = reader.quantity("signal.sampling_rate")
     osr = sampling_rate / (2 * bandwidth)
@@ -183,11 +187,7 @@ def load(path) -> Spec:
     compensation = reader.choice("loop.compensation", COMPENSATIONS)
 
     # supply
-    vdd = reader.quantity("supply.vdd")
-    low, high = (parse_quantity(text, "V") for text in VDD_RANGE)
-    if not low <= vdd <= high:
-        text = reader.raw("supply.vdd")
-        reader.fail("supply.vdd", f"{text!r} is outside {VDD_RANGE[0]} to {VDD_RANGE[1]}")
+    vdd = reader.bounded("supply.vdd", VDD_RANGE)
 
     power_budget = reader.quantity("supply.power_budget")
     if not 0 < power_budget <= parse_quantity(POWER_BUDGET_MAX, "W"):

@@ -282,20 +282,10 @@ def test_charge_of_constant_current_on_coarse_steps():
     np.testing.assert_allclose(result, np.full(4, 2.0), rtol=1e-15)
 
 
-@pytest.mark.parametrize("shortfall, passes", [(0.9e-6, True), (1.1e-6, False)])
-def test_charge_coverage_at_the_end(shortfall, passes):
-    time = np.linspace(0, 10 - shortfall, 101)
-    arguments = (time, np.ones_like(time), 1.0, 8, 2)
-    if passes:
-        np.testing.assert_allclose(measure.charge_per_clock(*arguments), np.ones(8), rtol=1e-5)
-    else:
-        with pytest.raises(MeasureError, match="record spans"):
-            measure.charge_per_clock(*arguments)
-
-
-@pytest.mark.parametrize("lateness, passes", [(0.9e-6, True), (1.1e-6, False)])
-def test_charge_coverage_at_the_start(lateness, passes):
-    time = np.linspace(2 + lateness, 10, 101)
+@pytest.mark.parametrize("end", ["start", "stop"])
+@pytest.mark.parametrize("gap, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_charge_coverage_at_each_end(end, gap, passes):
+    time = np.linspace(2 + gap, 10, 101) if end == "start" else np.linspace(0, 10 - gap, 101)
     arguments = (time, np.ones_like(time), 1.0, 8, 2)
     if passes:
         np.testing.assert_allclose(measure.charge_per_clock(*arguments), np.ones(8), rtol=1e-5)
