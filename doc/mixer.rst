@@ -67,11 +67,11 @@ Sizes from ``make build`` on ``designs/ifsdm.toml``:
    * - Switches
      - ``nfet_g5v0d10v5``, w = 1.7 um, l = 0.5 um, one finger, each in a closed p-tap ring
    * - Resistors
-     - ``res_xhigh_po_0p69``, l = 17.8 um, one body with one bend
+     - ``res_xhigh_po_0p69``, l = 17.84 um, one body with one bend
    * - ``vcm``
      - 1.0 V
    * - Cell
-     - 245.95 um2 (``signoff run signoff/ifsdm.toml``)
+     - 246.21 um2 (``signoff run signoff/ifsdm.toml``)
 
 HD3 at the declared full scale, in dB. The estimate and its switch and resistor terms come from ``make build`` (``build/mixer/sizing.json``), the schematic transient from ``tests/test_mixer.py::test_estimate_against_transient`` (``build/mixer/estimate_vs_transient.json``), and the extracted figure from ``signoff run signoff/ifsdm.toml``.
 
@@ -88,29 +88,29 @@ HD3 at the declared full scale, in dB. The estimate and its switch and resistor 
      - Extracted cell
    * - tt
      - 1969
-     - 56.1
-     - -96.5
+     - 56.3
+     - -96.6
      - -100.7
      - -103.6
      - -103.4
-     - -98.5
+     - -100.1
    * - ss_hot
      - 3643
-     - 64.5
-     - -90.4
+     - 64.6
+     - -90.5
      - -100.7
+     - -93.1
      - -93.0
-     - -92.8
-     - -90.6
+     - -92.3
    * - ff_cold
      - 1239
-     - 47.7
-     - -100.6
+     - 47.8
      - -100.7
-     - -122.3
-     - -115.3
-     - -107.7
+     - -100.7
+     - -122.5
+     - -115.9
+     - -106.9
 
-The limit is -80 dB. The estimate agrees with the schematic transient within 3 dB at tt and ss_hot. At ff_cold the switch and resistor terms nearly cancel, so the combined figure there rests on small terms that the estimate leaves out, and the two differ by 7.1 dB. That case stays in the test suite as a listed miss (``miss:test:estimate_against_transient_ff_cold``). The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -100.1 dB against an estimate of -100.6 dB. The extracted cell reads 2.2 dB above the schematic transient at ss_hot, the worst corner, and 7.6 dB above it at ff_cold.
+The limit is -80 dB. The estimate agrees with the schematic transient within 3 dB at tt and ss_hot. At ff_cold the switch and resistor terms nearly cancel, so the combined figure there rests on small terms that the estimate leaves out, and the two differ by 6.6 dB. That case stays in the test suite as a listed miss (``miss:test:estimate_against_transient_ff_cold``). The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -100.2 dB against an estimate of -100.7 dB. The extracted cell reads 0.7 dB above the schematic transient at ss_hot, the worst corner, and 9.0 dB above it at ff_cold.
 
-The fault ``mixer_quarter_width`` writes the switches at 0.425 um. In the same sign-off run the extracted cell then reads -79.56 dB to -66.58 dB over the three corners and fails the row at each.
+The fault ``mixer_quarter_width`` writes the switches at 0.425 um. In the same sign-off run the extracted cell then reads -79.38 dB to -66.57 dB over the three corners and fails the row at each.

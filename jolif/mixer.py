@@ -306,6 +306,17 @@ def smallest_switch(tag: str, length: float, amplitude: float, bound: float) -> 
     return width(high)
 
 
+def choose_resistor(target: float, amplitude: float, bound: float) -> tuple[str, float]:
+    """Narrowest kit width whose own HD3 term meets the bound at every corner, at the target resistance."""
+    typical = kit.corner("tt")
+    for tag in RESISTOR_WIDTHS:
+        length = length_for(tag, target, typical)
+        terms = [series_hd3(amplitude, None, resistor_law(item, tag, length)) for item in kit.corners()]
+        if max(terms) <= bound:
+            return tag, length
+    raise MixerError(f"no res_xhigh_po width keeps its own HD3 term below {bound} dB")
+
+
 def size(spec) -> dict:
     if spec.full_scale_v is None:
         raise MixerError("the mixer needs a declared full scale until the loop synthesis chooses one")
@@ -315,23 +326,19 @@ def size(spec) -> dict:
     typical = kit.corner("tt")
     total = noise_resistance(spec.full_scale_v, spec.bandwidth_hz)
 
-    # resistor: narrowest width whose own term meets its share, then the switch, twice
-    # because the switch's on-resistance comes out of the noise budget
+    # the switch's on-resistance comes out of the noise budget, so resistor and switch are
+    # chosen again until neither moves
     ron = 0.0
-    for _ in range(2):
-        target = total - ron
-        chosen = None
-        for tag in RESISTOR_WIDTHS:
-            length = length_for(tag, target, typical)
-            res_terms = [series_hd3(amplitude, None, resistor_law(item, tag, length)) for item in kit.corners()]
-            if max(res_terms) <= limit - RESISTOR_MARGIN_DB:
-                chosen = (tag, length)
-                break
-        if chosen is None:
-            raise MixerError("no res_xhigh_po width keeps its own HD3 term within its share")
-        tag, length = chosen
+    chosen = None
+    for _ in range(5):
+        tag, length = choose_resistor(total - ron, amplitude, limit - RESISTOR_MARGIN_DB)
         width = smallest_switch(tag, length, amplitude, bound)
         ron = switch_law(typical, width, fingers(width)).ron
+        if chosen == (tag, length, width):
+            break
+        chosen = (tag, length, width)
+    else:
+        raise MixerError("resistor and switch sizes did not settle")
 
     sizes = {
         "provisional": spec.full_scale_provisional,

@@ -165,3 +165,32 @@ LISTED_MISS = pytest.mark.xfail(reason="listed miss miss:test:estimate_against_t
 def test_estimate_against_transient(transients, name):
     figures = transients[name]
     assert abs(figures["estimate"] - figures["transient"]) <= 3.0, f"{name}: {figures}"
+
+
+# resistor width: the narrowest that meets its share at the worst corner
+
+def fake_resistor_terms(monkeypatch, terms):
+    monkeypatch.setattr(mixer, "length_for", lambda tag, target, typical: 10.0)
+    monkeypatch.setattr(mixer, "resistor_law", lambda corner, tag, length: (corner.name, tag))
+    monkeypatch.setattr(mixer, "series_hd3", lambda amplitude, law, resistor: terms[resistor[1]][resistor[0]])
+
+
+@pytest.mark.parametrize("worse", ["tt", "ff_cold"])
+def test_resistor_width_takes_the_worst_corner(monkeypatch, worse):
+    terms = {tag: {"tt": -110.0, "ss_hot": -110.0, "ff_cold": -110.0} for tag in mixer.RESISTOR_WIDTHS}
+    terms["0p35"][worse] = -99.99
+    fake_resistor_terms(monkeypatch, terms)
+    assert mixer.choose_resistor(56e3, 0.625, -100.0) == ("0p69", 10.0)
+
+
+def test_resistor_width_at_its_bound(monkeypatch):
+    terms = {tag: {"tt": -100.0, "ss_hot": -100.0, "ff_cold": -100.0} for tag in mixer.RESISTOR_WIDTHS}
+    fake_resistor_terms(monkeypatch, terms)
+    assert mixer.choose_resistor(56e3, 0.625, -100.0) == ("0p35", 10.0)
+
+
+def test_no_resistor_width_fits(monkeypatch):
+    terms = {tag: {"tt": -90.0, "ss_hot": -90.0, "ff_cold": -90.0} for tag in mixer.RESISTOR_WIDTHS}
+    fake_resistor_terms(monkeypatch, terms)
+    with pytest.raises(mixer.MixerError, match="no res_xhigh_po width"):
+        mixer.choose_resistor(56e3, 0.625, -100.0)
