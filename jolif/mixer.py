@@ -34,14 +34,17 @@ SWITCH_W_MIN_UM = 0.42
 SWITCH_W_MAX_UM = 200.0
 FINGER_W_MAX_UM = 5.0
 WIDTH_STEP_UM = 0.05
-RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+RESISTOR_WIDTHS = {tag: width / 1000 for tag, width in rules.XHIGH_PO_W_NM.items()}
 RESISTOR_BENDS = 1
 
 # switch law sweep around vcm
-SWEEP_SPAN_V = 0.25
-SWEEP_STEP_V = 0.0002
+SWEEP_SPAN_V = 0.6
+SWEEP_STEP_V = 0.0004
 
 PHASE_POINTS = 256
+
+# a third harmonic under -200 dB is rounding, not distortion
+NUMERIC_FLOOR = 1e-10
 
 
 class MixerError(RuntimeError):
@@ -204,16 +207,21 @@ def series_hd3(amplitude: float, law: SwitchLaw | None, resistor: ResistorLaw, r
     current = drive / linear
     for _ in range(200):
         drop = law.drop(current) - ron * current if law is not None else 0.0
-        updated = (drive - drop - r3 * current ** 3) / linear
+        with np.errstate(over="ignore", invalid="ignore"):
+            updated = (drive - drop - r3 * current ** 3) / linear
+        if not np.all(np.isfinite(updated)):
+            break
         change = np.max(np.abs(updated - current))
         current = updated
         if change < 1e-15 * amplitude / linear:
             break
-    else:
+    if not (np.all(np.isfinite(updated)) and change < 1e-15 * amplitude / linear):
         raise MixerError("the series loop did not converge")
     spectrum = np.fft.rfft(current) / (PHASE_POINTS / 2)
     ratio = abs(spectrum[3]) / abs(spectrum[1])
-    return 20 * math.log10(max(ratio, 1e-30)) + BASEBAND_DB
+    if not ratio > NUMERIC_FLOOR:
+        raise MixerError("the series loop gives no third harmonic above the numeric floor")
+    return 20 * math.log10(ratio) + BASEBAND_DB
 
 
 @dataclass(frozen=True)
@@ -243,7 +251,7 @@ def estimate(corner: kit.Corner, sizes: dict, amplitude: float) -> Estimate:
 
 
 def estimates(sizes: dict, amplitude: float) -> list[Estimate]:
-    with ThreadPoolExecutor(max_workers=len(kit.corners())) as pool:
+    with ThreadPoolExecutor(max_workers=ngspice.workers(len(kit.corners()))) as pool:
         return list(pool.map(lambda item: estimate(item, sizes, amplitude), kit.corners()))
 
 
@@ -252,11 +260,12 @@ def estimates(sizes: dict, amplitude: float) -> list[Estimate]:
 def noise_resistance(full_scale: float, bandwidth: float) -> float:
     """Largest input resistance per side, switch included, for the input noise share."""
     dac_amplitude = full_scale / K_PROVISIONAL
-    signal = dac_amplitude ** 2 / 2
     kelvin = NOISE_TEMP_C + 273.15
 
-    # two resistors in series across the differential input
-    return signal * 10 ** (INPUT_NOISE_DB / 10) / (4 * BOLTZMANN * kelvin * 2 * bandwidth)
+    # the tone comes down with the commutation gain 2/pi, while the white noise current of
+    # each resistor passes with its full density; the two sides add 8kT/R in the band
+    signal = (2 / math.pi * dac_amplitude) ** 2 / 2
+    return signal * 10 ** (INPUT_NOISE_DB / 10) / (8 * BOLTZMANN * kelvin * bandwidth)
 
 
 def length_for(tag: str, target: float, typical: kit.Corner) -> float:
