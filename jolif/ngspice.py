@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -8,10 +9,20 @@ class SimulationError(RuntimeError):
     pass
 
 
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
+
+
+def workers(runs: int) -> int:
+    """Parallel ngspice runs, one thread each, never more than the machine's cores."""
+    return max(1, min(runs, os.cpu_count() or 1))
+
+
 def run(deck: str, folder: Path | None = None, name: str = "run", max_seconds: int = 3000) -> str:
     """Run one ngspice deck in batch mode on one thread and return its output."""
-    own = folder is None
-    work = Path(tempfile.mkdtemp(prefix="jolif_")) if own else Path(folder)
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="jolif_") as scratch:
+            return run(deck, Path(scratch), name, max_seconds)
+    work = Path(folder)
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{name}.sp"
     path.write_text(deck)
@@ -25,22 +36,6 @@ def run(deck: str, folder: Path | None = None, name: str = "run", max_seconds: i
         raise SimulationError(f"ngspice did not finish {path}") from error
     output = done.stdout + done.stderr
     (work / f"{name}.out").write_text(output)
-    lowered = output.lower()
-    if done.returncode != 0 or "error" in lowered and "no error" not in lowered:
+    if done.returncode != 0 or ERROR_LINE.search(output):
         raise SimulationError(f"ngspice failed on {path}:\n{output[-3000:]}")
     return output
-
-
-def values(output: str) -> dict[str, float]:
-    """Lines of the form 'name = number' printed by the deck."""
-    found = {}
-    for line in output.splitlines():
-        parts = line.split("=")
-        if len(parts) != 2:
-            continue
-        key = parts[0].strip()
-        try:
-            found[key] = float(parts[1].split()[0])
-        except (ValueError, IndexError):
-            continue
-    return found

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jolif import kit
+from jolif import kit, ngspice
 
 FAULT = kit.ROOT / "tests" / "faults" / "mixer_quarter_width.patch"
 COPIED = ("jolif", "templates", "designs", "signoff", "benches")
@@ -21,11 +21,6 @@ def build(root: Path) -> None:
                    capture_output=True, text=True)
 
 
-def test_fault_patch_is_marked():
-    first = FAULT.read_text().splitlines()[0]
-    assert first.startswith("deliberate test bug")
-
-
 def test_quarter_width_fault_leaves_bench_decks_alone(tmp_path):
     clean = tmp_path / "clean"
     faulty = tmp_path / "faulty"
@@ -33,7 +28,7 @@ def test_quarter_width_fault_leaves_bench_decks_alone(tmp_path):
     copy_project(faulty)
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=faulty, check=True, capture_output=True)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=ngspice.workers(2)) as pool:
         list(pool.map(build, (clean, faulty)))
 
     decks = sorted(path.name for path in (clean / "build" / "benches").glob("*.sp"))

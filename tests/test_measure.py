@@ -105,7 +105,7 @@ def run_post(folder):
     else:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run(
-        ["python3", "benches/hd3.py"], cwd=ROOT, env=environment, capture_output=True, text=True
+        [sys.executable, "benches/hd3.py"], cwd=ROOT, env=environment, capture_output=True, text=True
     )
 
 
