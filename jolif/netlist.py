@@ -6,13 +6,14 @@ from jolif import kit
 
 TEMPLATES = kit.ROOT / "templates"
 
-# mixer_hd3 record: 1024 clocks after 16 of start-up, tone on bin 4 (100 kHz, in band)
+# tone on bin 4 of the record, 100 kHz, in band
 HD3_CLOCKS = 1024
 HD3_SKIP = 16
 HD3_BIN = 4
 
-# ideal LO drive: 10 ps edges and a 20 ps gap, so the bench holds the cell's own static distortion
-LO_EDGE = 10e-12
+# ideal LO drive, so the bench holds the cell's own static distortion. With 10 ps edges
+# the time step of ngspice stalls at an LO edge at ff_cold.
+LO_EDGE = 20e-12
 LO_GAP = 20e-12
 
 HD3_MAX_STEP = 0.5e-9

@@ -1,5 +1,4 @@
 mixer_hd3: ifsdm_mixer HD3 through an ideal LO and an ideal virtual ground, written by jolif build from templates/mixer_hd3.sp.j2
-* IF tone on the LO frequency plus bin kbb of an nclk-clock record, LO edges 3Ts/4 after each clock edge
 .param fclk={{ fclk }} nclk={{ nclk }} nskip={{ nskip }} kbb={{ kbb }}
 vss vss 0 0
 vip inp 0 sin({{ vcm }} {{ amplitude }} {{ fif }})
@@ -9,7 +8,7 @@ vlon lon 0 pulse(0 {vdd} {{ lo_delay_n }} {{ edge }} {{ edge }} {{ lo_high }} {{
 vgp outp 0 {{ vcm }}
 vgn outn 0 {{ vcm }}
 xdut inp inn lop lon outp outn vss ifsdm_mixer
-.options reltol=1e-5 abstol=1e-14 method=gear
+.options reltol=1e-5 abstol=1e-14 method=trap
 .control
 tran {{ step }} {{ stop }} 0 {{ max_step }}
 set filetype=ascii
