@@ -1,5 +1,9 @@
-PYTHON ?= python3
 DESIGN ?= designs/ifsdm.toml
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+
+# signoff's post scripts, fault builds and the tests call python3, which must be the project's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: build test signoff deps benches clean
 
@@ -16,8 +20,12 @@ signoff: build
 benches: deps
 	$(PYTHON) -m jolif build $(DESIGN) --benches benches
 
-deps:
+deps: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build
