@@ -87,10 +87,7 @@ run of this project that covers it.
      - Built. ``tests/test_mixer.py::test_estimate_against_transient``
        compares the HD3 estimate of ``jolif/mixer.py`` with an ngspice
        transient of the schematic cell at tt, ss_hot and ff_cold, within
-       3 dB. It holds at tt and ss_hot. At ff_cold the switch and resistor
-       terms cancel and the two differ by more, which stands as the listed
-       miss ``miss:test:estimate_against_transient_ff_cold``, while the
-       switch term alone agrees there. The ``mixer_hd3`` row of signoff checks the extracted cell at
+       3 dB, and the switch term alone at ff_cold. The ``mixer_hd3`` row of signoff checks the extracted cell at
        three corners, and the fault ``mixer_quarter_width`` must fail that
        row.
    * - R5

@@ -4,9 +4,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from jolif.layout import layers as lay
+from jolif.rules import XHIGH_PO_W_NM
 
 # kit resistor widths (um) and the tag in their model names
-RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+RES_WIDTHS = {width / 1000: tag for tag, width in XHIGH_PO_W_NM.items()}
 
 # contacts and vias (nm)
 LICON = 170
