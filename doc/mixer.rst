@@ -111,6 +111,6 @@ HD3 at the declared full scale, in dB. The estimate and its switch and resistor 
      - -102.3
      - -103.8
 
-The limit is -80 dB. The estimate agrees with the schematic transient within 3 dB at every corner, and the extracted cell reads within 1.5 dB of the schematic transient at ss_hot, the worst corner. The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -103.6 dB against an estimate of -99.7 dB. That case misses its 3 dB and stays in the test suite as a listed miss (``miss:test:estimate_against_transient_ff_cold_switch``). At ff_cold the switch term is small enough that terms the static estimate leaves out, such as the charge moved at the LO edges, are of the same order.
+The limit is -80 dB. The estimate agrees with the schematic transient within 3 dB at every corner, and the extracted cell reads within 0.2 dB of the schematic transient at ss_hot, the worst corner. The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -103.6 dB against an estimate of -99.7 dB. That case misses its 3 dB and stays in the test suite as a listed miss (``miss:test:estimate_against_transient_ff_cold_switch``). At ff_cold the switch term is small enough that terms the static estimate leaves out, such as the charge moved at the LO edges, are of the same order.
 
 The fault ``mixer_quarter_width`` writes the switches at 1.01 um. In the same sign-off run the extracted cell then reads -77.4 dB to -66.3 dB over the three corners and fails the row at each.
