@@ -13,7 +13,8 @@ First review
 ------------
 
 Table 1 gives each finding with the fix carried into the plan and the test or
-run of this project that covers it.
+run of this project that covers it. The figures in its failing cases are the
+reviewers' own calculations, not runs of this project.
 
 .. list-table:: Table 1. First review of the plan
    :header-rows: 1

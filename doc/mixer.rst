@@ -25,7 +25,7 @@ Ports
      - supply
      - substrate, switch bodies and guard rings
 
-In the schematic each resistor's ``r1`` terminal faces the switches, where the node stays near ``vcm``, because the kit's resistor model scales the body with the potential of ``r1`` against the substrate. The extracted netlist need not keep that order. The model's term is about 5e-4 of the resistance per volt, so the order changes the even-order distortion of each side and cancels between the sides.
+In the schematic each resistor's ``r1`` terminal faces the switches, where the node stays near ``vcm``, because the kit's resistor model scales the body with the potential of ``r1`` against the substrate. The extracted netlist need not keep that order. A hand calculation from the model's substrate parameters (sub2, sub3 and sub5 of ``sky130_fd_pr__res_xhigh_po``) puts that term at about 5e-4 of the resistance per volt, so the order changes the even-order distortion of each side, which cancels between the sides.
 
 Sizing
 ------
@@ -52,7 +52,7 @@ Bench mixer_hd3
 
 The bench holds the cell with an ideal virtual ground at ``vcm`` on both outputs and an ideal LO that swings to ``{vdd}`` with 20 ps edges and a 20 ps gap, its transitions 3Ts/4 after the clock edges. The IF tone is the declared full scale, on the LO frequency plus bin 4 of a 1024-clock record (100 kHz), after 16 clocks of start-up. The post script integrates the differential output current over each clock period, as the first integrator does, and reads HD3 from a coherent Hann-windowed spectrum of the 1024 charges.
 
-The ideal LO keeps the bench on the cell's own distortion. With LO edges of 0.1 ns and a 0.2 ns gap, a further term appears that depends on the edges and the gap rather than on the switch law. It belongs to the LO driver, which must bound it, and it stays on the pending list under ``plan:cell:lo_driver``.
+The ideal LO keeps the bench on the cell's own distortion. Exploratory transients of the schematic cell with LO edges of 0.1 ns and a 0.2 ns gap, whose scripts are not kept in the repository, showed a further term that depends on the edges and the gap rather than on the switch law (-89.0 dB against -101.0 dB with 10 ps edges and a 20 ps gap, for 4 um switches and ideal 50 kohm resistors at ss_hot). No run of the project repeats it. It belongs to the LO driver, which must bound it, and it stays on the pending list under ``plan:cell:lo_driver``.
 
 Results
 -------
