@@ -271,17 +271,17 @@ def hd3_db(power, tone_bin):
     return float(10 * np.log10(harmonic / tone_power(power, tone_bin)))
 
 
-def clock_params(deck):
-    values = read_params(deck, ["fclk", "nclk", "nskip", "kbb"])
+def clock_params(deck, tones=("kbb",)):
+    values = read_params(deck, ["fclk", "nclk", "nskip", *tones])
     if not values["fclk"] > 0:
         raise MeasureError(f"{deck}: fclk={values['fclk']:g} must be positive")
     counts = {}
-    for name, least in (("nclk", 1), ("nskip", 0), ("kbb", 1)):
+    for name, least in (("nclk", 1), ("nskip", 0), *((tone, 1) for tone in tones)):
         value = values[name]
         if value != int(value) or value < least:
             raise MeasureError(f"{deck}: {name}={value:g} must be an integer of at least {least}")
         counts[name] = int(value)
-    return values["fclk"], counts["nclk"], counts["nskip"], counts["kbb"]
+    return values["fclk"], counts["nclk"], counts["nskip"], *(counts[tone] for tone in tones)
 
 
 def run_hd3_db(folder):
@@ -291,3 +291,45 @@ def run_hd3_db(folder):
     vectors = read_raw(folder / "hd3.raw", ["time", "idiff"])
     charge = charge_per_clock(vectors["time"], vectors["idiff"], 1 / fclk, nclk, nskip)
     return hd3_db(power_spectrum(charge), kbb)
+
+
+# two tones must arrive within this of each other before a product is read against them
+TONE_BALANCE_DB = 1.0
+
+
+def im3_dbc(power, first, second):
+    """Worse of the two third-order products, each against its nearer tone, in dBc."""
+    if not 0 < first < second:
+        raise MeasureError(f"tone bins {first} and {second} must be positive and rising")
+    lower, upper = 2 * first - second, 2 * second - first
+    lines = sorted((lower, first, second, upper))
+    if min(b - a for a, b in zip(lines, lines[1:])) < 3:
+        raise MeasureError(f"tone bins {first} and {second} put a product within two bins of a tone")
+
+    # tone_power refuses bins within reach of DC or the end of the record
+    tones = [tone_power(power, first), tone_power(power, second)]
+    products = [tone_power(power, lower), tone_power(power, upper)]
+    if not min(tones) > 0:
+        raise MeasureError(f"no power at tone bin {first if tones[0] <= 0 else second}")
+    balance = abs(10 * np.log10(tones[0] / tones[1]))
+    if balance > TONE_BALANCE_DB:
+        raise MeasureError(f"the tones differ by {balance:.2f} dB, more than {TONE_BALANCE_DB:g} dB")
+    strongest = int(np.argmax(power[2:])) + 2
+    if abs(strongest - first) > 1 and abs(strongest - second) > 1:
+        raise MeasureError(f"strongest line is at bin {strongest}, not at a tone")
+    if not min(products) > 0:
+        raise MeasureError(f"no power at all at product bin {lower if products[0] <= 0 else upper}")
+    return float(10 * np.log10(max(products[0] / tones[0], products[1] / tones[1])))
+
+
+def run_im3(folder):
+    """IM3 of a mixer_im3 run folder (run.sp and im3.raw), with the charge amplitude of each tone."""
+    folder = Path(folder)
+    fclk, nclk, nskip, first, second = clock_params(folder / "run.sp", ("kfirst", "ksecond"))
+    vectors = read_raw(folder / "im3.raw", ["time", "idiff"])
+    charge = charge_per_clock(vectors["time"], vectors["idiff"], 1 / fclk, nclk, nskip)
+    power = power_spectrum(charge)
+    return {
+        "im3_dbc": im3_dbc(power, first, second),
+        "charge": [float(np.sqrt(2 * tone_power(power, first))), float(np.sqrt(2 * tone_power(power, second)))],
+    }

@@ -1,8 +1,10 @@
 import math
 import re
 import tomllib
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
 
@@ -22,6 +24,9 @@ NOISE_TEMP_C = 27.0
 # HD3 estimate must stay this far below the specification's limit
 MARGIN_DB = 10.0
 
+# the mixer's share of the two-tone IM3 budget, switches and input resistors together
+IM3_SHARE_DBC = -92.0
+
 # the input resistor's own term stays this far below the limit, leaving the rest to the switch
 RESISTOR_MARGIN_DB = 20.0
 
@@ -34,6 +39,12 @@ SWITCH_W_MIN_UM = 0.42
 SWITCH_W_MAX_UM = 200.0
 FINGER_W_MAX_UM = 5.0
 WIDTH_STEP_UM = 0.05
+
+# the width search scales one swept finger of this width, then the chosen width is swept
+# directly and stepped up until it meets the bounds
+REFERENCE_W_UM = 5.0
+CONFIRM_STEPS = 20
+
 RESISTOR_WIDTHS = {tag: width / 1000 for tag, width in rules.XHIGH_PO_W_NM.items()}
 RESISTOR_BENDS = 1
 
@@ -83,14 +94,17 @@ class SwitchLaw:
             raise MixerError("switch current leaves the swept range, widen the sweep")
         return np.interp(current, self.current, self.voltage)
 
+    def scaled(self, factor: float) -> "SwitchLaw":
+        return SwitchLaw(self.voltage, self.current * factor)
 
-def switch_law(corner: kit.Corner, width: float, fingers: int, vcm: float = VCM) -> SwitchLaw:
+
+def switch_law(corner: kit.Corner, width: float, fingers: int, length: float, vcm: float) -> SwitchLaw:
     deck = f"""* switch law at {corner.name}
 {kit.model_header(corner)}
 vg g 0 {{vdd}}
 vs s 0 {vcm}
 vd d 0 {vcm}
-xm d g s 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l={SWITCH_L_UM} nf={fingers}
+xm d g s 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} nf={fingers}
 .options reltol=1e-6 abstol=1e-15
 .control
 dc vd {vcm - SWEEP_SPAN_V:.4f} {vcm + SWEEP_SPAN_V:.4f} {SWEEP_STEP_V}
@@ -113,6 +127,13 @@ print -i(vd)
     if np.any(np.diff(current) <= 0):
         raise MixerError(f"switch law at {corner.name} is not monotonic")
     return SwitchLaw(voltage, current)
+
+
+def reference_laws(length: float, vcm: float) -> dict[str, SwitchLaw]:
+    """One-finger law of every corner at the reference width, for the width search."""
+    with ThreadPoolExecutor(max_workers=ngspice.workers(len(kit.corners()))) as pool:
+        laws = pool.map(lambda item: switch_law(item, REFERENCE_W_UM, 1, length, vcm), kit.corners())
+        return {item.name: law for item, law in zip(kit.corners(), laws)}
 
 
 # resistor law
@@ -153,6 +174,7 @@ def body_coefficient(width: float, length: float) -> float:
     return par["bp2"] * par["bq2"] ** 2 * efac ** 2 / 2
 
 
+@lru_cache(maxsize=None)
 def resistance(corner: kit.Corner, tag: str, length: float) -> float:
     deck = f"""* resistor at {corner.name}
 {kit.model_header(corner)}
@@ -197,14 +219,22 @@ def resistor_law(corner: kit.Corner, tag: str, length: float) -> ResistorLaw:
 
 BASEBAND_DB = -20 * math.log10(3)
 
+# Two tones at -6 dBFS each sit on bins 9 and 10 of a common phase grid, so every product up
+# to far beyond the seventh order falls on its own bin. The IF products at 2 fa - fb and
+# 2 fb - fa come down with the LO's fundamental, as the tones do, so their ratio holds at baseband.
+TWO_TONE_DBFS = -6.0
+TWO_TONE_BINS = (9, 10)
+TWO_TONE_POINTS = 512
 
-def series_hd3(amplitude: float, law: SwitchLaw | None, resistor: ResistorLaw, r3_on: bool = True) -> float:
-    theta = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
-    drive = amplitude * np.sin(theta)
+
+def series_current(drive: np.ndarray, law: SwitchLaw | None, resistor: ResistorLaw, r3_on: bool = True) -> np.ndarray:
     ron = law.ron if law is not None else 0.0
     linear = resistor.r0 + ron
     r3 = resistor.r3 if r3_on else 0.0
+    tolerance = 1e-15 * np.max(np.abs(drive)) / linear
     current = drive / linear
+    change = np.inf
+    updated = current
     for _ in range(200):
         drop = law.drop(current) - ron * current if law is not None else 0.0
         with np.errstate(over="ignore", invalid="ignore"):
@@ -213,15 +243,45 @@ def series_hd3(amplitude: float, law: SwitchLaw | None, resistor: ResistorLaw, r
             break
         change = np.max(np.abs(updated - current))
         current = updated
-        if change < 1e-15 * amplitude / linear:
+        if change < tolerance:
             break
-    if not (np.all(np.isfinite(updated)) and change < 1e-15 * amplitude / linear):
+    if not (np.all(np.isfinite(updated)) and change < tolerance):
         raise MixerError("the series loop did not converge")
-    spectrum = np.fft.rfft(current) / (PHASE_POINTS / 2)
-    ratio = abs(spectrum[3]) / abs(spectrum[1])
+    return current
+
+
+def product_db(ratio: float) -> float:
     if not ratio > NUMERIC_FLOOR:
-        raise MixerError("the series loop gives no third harmonic above the numeric floor")
-    return 20 * math.log10(ratio) + BASEBAND_DB
+        raise MixerError("the series loop gives no product above the numeric floor")
+    return 20 * math.log10(ratio)
+
+
+def series_hd3(amplitude: float, law: SwitchLaw | None, resistor: ResistorLaw, r3_on: bool = True) -> float:
+    theta = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    current = series_current(amplitude * np.sin(theta), law, resistor, r3_on)
+    spectrum = np.abs(np.fft.rfft(current))
+    return product_db(spectrum[3] / spectrum[1]) + BASEBAND_DB
+
+
+def series_im3(amplitude: float, law: SwitchLaw | None, resistor: ResistorLaw, r3_on: bool = True) -> float:
+    """Worse of the two IM3 products against its nearer tone, for two tones of the given amplitude each."""
+    first, second = TWO_TONE_BINS
+    theta = 2 * np.pi * np.arange(TWO_TONE_POINTS) / TWO_TONE_POINTS
+    drive = amplitude * (np.sin(first * theta) + np.sin(second * theta))
+    spectrum = np.abs(np.fft.rfft(series_current(drive, law, resistor, r3_on)))
+    lower = spectrum[2 * first - second] / spectrum[first]
+    upper = spectrum[2 * second - first] / spectrum[second]
+    return product_db(max(lower, upper))
+
+
+def two_tone_amplitude(amplitude: float) -> float:
+    return amplitude * 10 ** (TWO_TONE_DBFS / 20)
+
+
+@dataclass(frozen=True)
+class Bounds:
+    hd3_db: float
+    im3_dbc: float
 
 
 @dataclass(frozen=True)
@@ -232,27 +292,54 @@ class Estimate:
     switch_db: float
     resistor_db: float
     total_db: float
+    switch_im3_dbc: float
+    resistor_im3_dbc: float
+    total_im3_dbc: float
 
 
-def estimate(corner: kit.Corner, sizes: dict, amplitude: float) -> Estimate:
-    switch = sizes["switch"]
-    resistor = sizes["resistor"]
-    law = switch_law(corner, switch["w"], switch["nf"], sizes["vcm"])
-    res = resistor_law(corner, resistor["tag"], resistor["l"])
+def corner_estimate(name: str, law: SwitchLaw, res: ResistorLaw, amplitude: float) -> Estimate:
     linear_res = ResistorLaw(res.r0, 0.0)
+    each = two_tone_amplitude(amplitude)
     return Estimate(
-        corner=corner.name,
+        corner=name,
         ron=law.ron,
         r0=res.r0,
         switch_db=series_hd3(amplitude, law, linear_res),
         resistor_db=series_hd3(amplitude, None, res),
         total_db=series_hd3(amplitude, law, res),
+        switch_im3_dbc=series_im3(each, law, linear_res),
+        resistor_im3_dbc=series_im3(each, None, res),
+        total_im3_dbc=series_im3(each, law, res),
     )
+
+
+def estimate(corner: kit.Corner, sizes: dict, amplitude: float) -> Estimate:
+    switch = sizes["switch"]
+    resistor = sizes["resistor"]
+    law = switch_law(corner, switch["w"], switch["nf"], switch["l"], sizes["vcm"])
+    return corner_estimate(corner.name, law, resistor_law(corner, resistor["tag"], resistor["l"]), amplitude)
 
 
 def estimates(sizes: dict, amplitude: float) -> list[Estimate]:
     with ThreadPoolExecutor(max_workers=ngspice.workers(len(kit.corners()))) as pool:
         return list(pool.map(lambda item: estimate(item, sizes, amplitude), kit.corners()))
+
+
+def scaled_estimates(width: float, tag: str, length: float, amplitude: float,
+                     references: dict[str, SwitchLaw]) -> list[Estimate]:
+    """Estimates with each corner's reference law scaled to the width, no simulation but the cached resistors."""
+    found = []
+    for item in kit.corners():
+        law = references[item.name].scaled(width / REFERENCE_W_UM)
+        found.append(corner_estimate(item.name, law, resistor_law(item, tag, length), amplitude))
+    return found
+
+
+def passes(found: list[Estimate], bounds: Bounds) -> bool:
+    """Switch term alone and the whole cell, HD3 and IM3, at every corner."""
+    return all(item.switch_db <= bounds.hd3_db and item.total_db <= bounds.hd3_db
+               and item.switch_im3_dbc <= bounds.im3_dbc and item.total_im3_dbc <= bounds.im3_dbc
+               for item in found)
 
 
 # sizing
@@ -284,35 +371,43 @@ def fingers(width: float) -> int:
     return max(1, math.ceil(width / FINGER_W_MAX_UM - 1e-9))
 
 
-def switch_passes(width: float, tag: str, length: float, amplitude: float, bound: float) -> tuple[bool, list[Estimate]]:
-    sizes = {"vcm": VCM, "switch": {"w": width, "nf": fingers(width)}, "resistor": {"tag": tag, "l": length}}
-    found = estimates(sizes, amplitude)
-    ok = all(item.switch_db <= bound and item.total_db <= bound for item in found)
-    return ok, found
+def step_width(step: int) -> float:
+    return round(step * WIDTH_STEP_UM, 3)
 
 
-def smallest_switch(tag: str, length: float, amplitude: float, bound: float) -> float:
-    """Smallest passing width: the kit minimum, or else the smallest passing multiple of 50 nm."""
-    if switch_passes(SWITCH_W_MIN_UM, tag, length, amplitude, bound)[0]:
+def smallest_switch(meets: Callable[[float], bool]) -> float:
+    """Smallest width that meets: the kit minimum, or else the smallest passing multiple of 50 nm up to the cap."""
+    if meets(SWITCH_W_MIN_UM):
         return SWITCH_W_MIN_UM
-
-    def width(step: int) -> float:
-        return round(step * WIDTH_STEP_UM, 3)
-
     low = math.ceil(SWITCH_W_MIN_UM / WIDTH_STEP_UM - 1e-9)
+    cap = math.floor(SWITCH_W_MAX_UM / WIDTH_STEP_UM + 1e-9)
     high = low
-    while not switch_passes(width(high), tag, length, amplitude, bound)[0]:
+    while not meets(step_width(high)):
+        if high == cap:
+            raise MixerError(f"no switch up to {SWITCH_W_MAX_UM} um meets the bounds")
         low = high
-        high *= 2
-        if width(high) > SWITCH_W_MAX_UM:
-            raise MixerError(f"no switch up to {SWITCH_W_MAX_UM} um meets {bound} dB")
+        high = min(2 * high, cap)
     while high - low > 1:
         middle = (low + high) // 2
-        if switch_passes(width(middle), tag, length, amplitude, bound)[0]:
+        if meets(step_width(middle)):
             high = middle
         else:
             low = middle
-    return width(high)
+    return step_width(high)
+
+
+def switch_sizes(width: float) -> dict:
+    return {"w": width, "l": SWITCH_L_UM, "nf": fingers(width)}
+
+
+def confirmed_width(width: float, tag: str, length: float, amplitude: float, bounds: Bounds) -> float:
+    """Width at which the directly swept law meets the bounds, from the scaled search's width up."""
+    for _ in range(CONFIRM_STEPS):
+        sizes = {"vcm": VCM, "switch": switch_sizes(width), "resistor": {"tag": tag, "l": length}}
+        if passes(estimates(sizes, amplitude), bounds):
+            return width
+        width = round(width + WIDTH_STEP_UM, 3)
+    raise MixerError(f"the swept switch law misses the bounds {CONFIRM_STEPS} steps above the scaled search's width")
 
 
 def choose_resistor(target: float, amplitude: float, bound: float) -> tuple[str, float]:
@@ -330,10 +425,11 @@ def size(spec) -> dict:
     if spec.full_scale_v is None:
         raise MixerError("the mixer needs a declared full scale until the loop synthesis chooses one")
     limit = hd3_limit_db()
-    bound = limit - MARGIN_DB
+    bounds = Bounds(limit - MARGIN_DB, IM3_SHARE_DBC)
     amplitude = spec.full_scale_v / 2
     typical = kit.corner("tt")
     total = noise_resistance(spec.full_scale_v, spec.bandwidth_hz)
+    references = reference_laws(SWITCH_L_UM, VCM)
 
     # the switch's on-resistance comes out of the noise budget, so resistor and switch are
     # chosen again until neither moves
@@ -341,8 +437,9 @@ def size(spec) -> dict:
     chosen = None
     for _ in range(5):
         tag, length = choose_resistor(total - ron, amplitude, limit - RESISTOR_MARGIN_DB)
-        width = smallest_switch(tag, length, amplitude, bound)
-        ron = switch_law(typical, width, fingers(width)).ron
+        width = smallest_switch(lambda trial: passes(scaled_estimates(trial, tag, length, amplitude, references), bounds))
+        width = confirmed_width(width, tag, length, amplitude, bounds)
+        ron = switch_law(typical, width, fingers(width), SWITCH_L_UM, VCM).ron
         if chosen == (tag, length, width):
             break
         chosen = (tag, length, width)
@@ -354,11 +451,23 @@ def size(spec) -> dict:
         "vcm": VCM,
         "amplitude": amplitude,
         "noise_resistance": total,
-        "switch": {"w": width, "l": SWITCH_L_UM, "nf": fingers(width)},
+        "bounds": bounds.__dict__,
+        "switch": switch_sizes(width),
         "resistor": {"tag": tag, "w": RESISTOR_WIDTHS[tag], "l": length, "bends": RESISTOR_BENDS},
     }
     sizes["estimates"] = [item.__dict__ for item in estimates(sizes, amplitude)]
+    sizes["estimated_for"] = estimated_for(sizes)
     return sizes
+
+
+def estimated_for(sizes: dict) -> dict:
+    """The values that the estimates of a sizing output depend on."""
+    return {
+        "vcm": sizes["vcm"],
+        "amplitude": sizes["amplitude"],
+        "switch": {key: sizes["switch"][key] for key in ("w", "l", "nf")},
+        "resistor": {key: sizes["resistor"][key] for key in ("tag", "l")},
+    }
 
 
 def devices(sizes: dict) -> list[tuple[str, str, dict]]:
@@ -373,5 +482,11 @@ def devices(sizes: dict) -> list[tuple[str, str, dict]]:
 
 
 def check(sizes: dict) -> None:
+    if "estimated_for" not in sizes:
+        raise MixerError("the sizes carry no record of what their estimates were made for")
+    made = sizes["estimated_for"]
+    now = estimated_for(sizes)
+    if made != now:
+        raise MixerError(f"the estimates were made for {made}, not for the sizes {now}")
     vmax = max(item.vdd for item in kit.corners())
     rules.check_all(devices(sizes), vmax)

@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 
 from jolif import kit
+from jolif.layout.primitives import nfet_junctions
 
 TEMPLATES = kit.ROOT / "templates"
 
@@ -31,8 +32,10 @@ def number(value: float) -> str:
 def mixer_cell(sizes: dict) -> str:
     switch = sizes["switch"]
     resistor = sizes["resistor"]
+    # the drawn junctions, so the schematic's switch nodes carry the capacitance that the layout has
+    junctions = {key: number(round(value, 6)) for key, value in nfet_junctions(switch["w"], switch["nf"]).items()}
     return environment().get_template("ifsdm_mixer.spice.j2").render(
-        sw={"w": number(switch["w"]), "l": number(switch["l"]), "nf": switch["nf"]},
+        sw={"w": number(switch["w"]), "l": number(switch["l"]), "nf": switch["nf"], **junctions},
         res={"wtag": resistor["tag"], "l": number(resistor["l"])},
     )
 
@@ -61,3 +64,34 @@ def hd3_bench(spec, vcm: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP, 
 def write(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+
+
+# two tones on bins 6 and 9, so the products on bins 3 and 12 sit clear of the tones' skirts
+IM3_BINS = (6, 9)
+
+
+def lo_drive(spec, edge: float = LO_EDGE, gap: float = LO_GAP) -> dict:
+    period = 1 / spec.sampling_rate_hz
+    lo_period = 1 / spec.lo_frequency_hz
+    return {
+        "lo_delay": number(0.75 * period + gap / 2),
+        "lo_delay_n": number(0.75 * period + gap / 2 + lo_period / 2),
+        "edge": number(edge),
+        "lo_high": number(lo_period / 2 - gap - 2 * edge),
+        "lo_period": number(lo_period),
+    }
+
+
+def im3_deck(spec, vcm: float, amplitude: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP,
+             tone_bins: tuple[int, int] = IM3_BINS) -> str:
+    """Two-tone deck of the mixer cell, each tone at the given amplitude per side."""
+    fclk = spec.sampling_rate_hz
+    first, second = tone_bins
+    return environment().get_template("mixer_im3.sp.j2").render(
+        fclk=number(fclk), nclk=clocks, nskip=skip, kfirst=first, ksecond=second,
+        vcm=number(vcm), amplitude=number(amplitude), minus_amplitude=number(-amplitude),
+        fif_first=number(spec.lo_frequency_hz + first * fclk / clocks),
+        fif_second=number(spec.lo_frequency_hz + second * fclk / clocks),
+        step=number(HD3_MAX_STEP), stop=number((skip + clocks + 0.5) / fclk), max_step=number(HD3_MAX_STEP),
+        **lo_drive(spec),
+    )

@@ -11,3 +11,12 @@ def mixer_hd3(spec, sizes: dict, corner: kit.Corner, folder: Path, clocks: int =
     deck = "\n".join([title, kit.model_header(corner), cell, body])
     ngspice.run(deck, folder, name="run")
     return measure.run_hd3_db(folder)
+
+
+def mixer_im3(spec, sizes: dict, corner: kit.Corner, folder: Path, amplitude: float,
+              tone_bins: tuple[int, int] = netlist.IM3_BINS) -> dict:
+    """Two-tone run of the schematic cell at one corner: IM3 and the charge amplitude of each tone."""
+    title, body = netlist.im3_deck(spec, sizes["vcm"], amplitude, tone_bins=tone_bins).split("\n", 1)
+    deck = "\n".join([title, kit.model_header(corner), netlist.mixer_cell(sizes), body])
+    ngspice.run(deck, folder, name="run")
+    return measure.run_im3(folder)

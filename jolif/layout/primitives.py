@@ -342,3 +342,19 @@ def draw_res_body(layout, name, width, leg, bends, spacing):
             implant = implant.enlarged(snap((URPM_MIN_WIDTH - implant.width()) / 2 + lay.GRID - 1), 0)
         put(cell, layer, implant.left, implant.bottom, implant.right, implant.top)
     return Device(cell, pins)
+
+
+def nfet_junctions(w, nf):
+    """Drain and source diffusion of draw_nfet_g5v0d10v5 as the extraction reports them, in um and um2.
+
+    Strips alternate source, drain, source from the left, each SOURCE_DRAIN wide and one finger high,
+    and each strip's perimeter runs all round it.
+    """
+    finger = w / nf
+    strip = SOURCE_DRAIN / 1000
+    drains = (nf + 1) // 2
+    sources = nf // 2 + 1
+    return {
+        "ad": drains * finger * strip, "pd": drains * 2 * (finger + strip),
+        "as": sources * finger * strip, "ps": sources * 2 * (finger + strip),
+    }
