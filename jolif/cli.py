@@ -15,7 +15,7 @@ def build(design: Path, out: Path) -> None:
     sizes = mixer.size(inputs)
     mixer.check(sizes)
     cell = netlist.mixer_cell(sizes)
-    bench = netlist.hd3_bench(inputs, sizes["vcm"])
+    bench = netlist.hd3_bench(inputs, sizes["vcm"], sizes["noise_resistance"])
 
     netlist.write(out / "mixer" / "sizing.json", json.dumps(sizes, indent=2) + "\n")
     netlist.write(out / "spice" / "ifsdm_mixer.spice", cell)

@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
@@ -12,6 +13,17 @@ LEAKAGE_LIMIT_DB = -77.0
 # a record may end up to a millionth of a clock short, because ngspice stops
 # on the decimal tstop of the deck and the last edge is computed from fclk
 COVERAGE_SLACK = 1e-6
+
+# the tone's charge per clock may lie this far from the level that vfs and rseries predict
+FUNDAMENTAL_LIMIT_DB = 3.0
+
+# LO transitions sit inside the DAC pulse, 3Ts/4 after the clock edges, where a difference
+# between the two transitions folds the most noise into the band
+LO_TRANSITION_PHASE = 0.75
+LO_MIDDLE_TOLERANCE = 1e-12
+
+# deck times carry nine digits, so equal times agree far better than this
+TIME_RESOLUTION = 1e-15
 
 SPICE_SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 SPICE_NUMBER = re.compile(
@@ -122,7 +134,7 @@ def _is_float(token):
     return True
 
 
-def read_params(path, names):
+def _statements(path):
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8", errors="replace")
@@ -137,9 +149,12 @@ def read_params(path, names):
             statements[-1] += " " + line[1:]
         else:
             statements.append(line)
+    return statements
 
+
+def read_params(path, names):
     values = {}
-    for statement in statements:
+    for statement in _statements(path):
         fields = statement.split(None, 1)
         if not fields or fields[0].lower() != ".param" or len(fields) < 2:
             continue
@@ -162,6 +177,125 @@ def read_params(path, names):
     if missing:
         raise MeasureError(f"{path}: no .param {', '.join(missing)}")
     return values
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """One ngspice pulse source: levels as written, times in seconds."""
+    low: str
+    high: str
+    delay: float
+    rise: float
+    fall: float
+    width: float
+    period: float
+
+    @property
+    def start(self):
+        return self.delay
+
+    @property
+    def end(self):
+        return self.delay + self.rise + self.width + self.fall
+
+    @property
+    def rise_middle(self):
+        return self.delay + self.rise / 2
+
+    @property
+    def fall_middle(self):
+        return self.delay + self.rise + self.width + self.fall / 2
+
+
+PULSE = re.compile(r"pulse\s*\((.*)\)", re.IGNORECASE)
+
+
+def read_pulses(path, nodes=("lop", "lon")):
+    """Pulse of the one voltage source from each node to ground, outside subcircuits and control blocks."""
+    found = {}
+    scope = None
+    for statement in _statements(path):
+        fields = statement.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if scope:
+            if keyword == scope:
+                scope = None
+            continue
+        if keyword in (".subckt", ".control"):
+            scope = ".ends" if keyword == ".subckt" else ".endc"
+            continue
+        if not keyword.startswith("v") or len(fields) < 3 or fields[1].lower() not in nodes:
+            continue
+
+        node = fields[1].lower()
+        if node in found:
+            raise MeasureError(f"{path}: node {node} is driven by more than one source")
+        if fields[2].lower() not in ("0", "gnd"):
+            raise MeasureError(f"{path}: {fields[0]} drives {node} against {fields[2]}, not ground")
+        match = PULSE.fullmatch(" ".join(fields[3:]))
+        values = match.group(1).split() if match else []
+        if len(values) != 7:
+            raise MeasureError(f"{path}: {fields[0]} is not a seven-field pulse: {statement!r}")
+        times = [_spice_number(value) for value in values[2:]]
+        if None in times:
+            raise MeasureError(f"{path}: {fields[0]} has a pulse time that is not a number: {statement!r}")
+        found[node] = Pulse(values[0], values[1], *times)
+
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise MeasureError(f"{path}: no pulse source drives {', '.join(missing)}")
+    return found
+
+
+def _wrapped(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def check_lo_timing(path):
+    """LO period, phase spacing, gaps and transition middles of a mixer_hd3 deck, each checked."""
+    fclk = read_params(path, ["fclk"])["fclk"]
+    if not fclk > 0:
+        raise MeasureError(f"{path}: fclk={fclk:g} must be positive")
+    clock = 1 / fclk
+    lo_period = 2 * clock
+    pulses = read_pulses(path)
+
+    # shape of each phase
+    for node, pulse in pulses.items():
+        if pulse.high.lower() != "{vdd}" or _spice_number(pulse.low) != 0:
+            raise MeasureError(f"{path}: LO {node} swings from {pulse.low} to {pulse.high}, not from 0 to {{vdd}}")
+        if min(pulse.delay, pulse.width) < 0 or min(pulse.rise, pulse.fall) <= 0:
+            raise MeasureError(f"{path}: LO {node} has a negative time or a zero edge")
+        if abs(pulse.period - lo_period) > TIME_RESOLUTION:
+            raise MeasureError(f"{path}: LO {node} period {pulse.period:.9g} s is not 2/fclk = {lo_period:.9g} s")
+        if pulse.end - pulse.start >= lo_period:
+            raise MeasureError(f"{path}: LO {node} never returns low")
+
+    # half a period apart
+    positive, negative = pulses["lop"], pulses["lon"]
+    for edge in ("rise_middle", "fall_middle"):
+        spacing = (getattr(negative, edge) - getattr(positive, edge)) % lo_period
+        if abs(spacing - lo_period / 2) > TIME_RESOLUTION:
+            raise MeasureError(f"{path}: LO phases are {spacing:.9g} s apart at the {edge.replace('_', ' ')}, "
+                               f"not half the LO period {lo_period / 2:.9g} s")
+
+    # gap and middle of each transition
+    gaps = []
+    middles = []
+    for first, second in ((positive, negative), (negative, positive)):
+        gap = _wrapped(second.start - first.end, lo_period)
+        if not gap > TIME_RESOLUTION:
+            raise MeasureError(f"{path}: LO phases overlap, gap {gap:.3g} s at a transition")
+        middle = first.fall_middle + _wrapped(second.rise_middle - first.fall_middle, lo_period) / 2
+        offset = _wrapped(middle - LO_TRANSITION_PHASE * clock, clock)
+        if abs(offset) > LO_MIDDLE_TOLERANCE:
+            raise MeasureError(f"{path}: LO transition middle lies {middle % clock:.6g} s after a clock edge, "
+                               f"not {LO_TRANSITION_PHASE:g} Ts = {LO_TRANSITION_PHASE * clock:.6g} s")
+        gaps.append(gap)
+        middles.append(offset + LO_TRANSITION_PHASE * clock)
+    return {"lo_period": lo_period, "gaps": gaps, "middles": middles}
 
 
 def _spice_number(text):
@@ -284,10 +418,49 @@ def clock_params(deck):
     return values["fclk"], counts["nclk"], counts["nskip"], counts["kbb"]
 
 
-def run_hd3_db(folder):
-    """HD3 of a mixer_hd3 run folder: the deck as run.sp and its hd3.raw."""
+def level_params(deck):
+    values = read_params(deck, ["vfs", "rseries"])
+    for name in ("vfs", "rseries"):
+        if not values[name] > 0:
+            raise MeasureError(f"{deck}: {name}={values[name]:g} must be positive")
+    return values["vfs"], values["rseries"]
+
+
+def predicted_charge(fclk, nclk, kbb, vfs, rseries):
+    """Amplitude of the tone in the charge per clock of an ideal commutating mixer."""
+    # idiff = i(vgp) - i(vgn) carries vfs / rseries at IF, the LO's fundamental (4 / pi)
+    # brings half of it to baseband, and integrate-and-dump over one clock passes
+    # Ts sin(pi f Ts) / (pi f Ts). The images around multiples of fclk also alias onto the
+    # tone, with weights of order f Ts that depend on the LO phase, and are left out.
+    angle = np.pi * kbb / nclk
+    return 2 / np.pi * vfs / rseries / fclk * np.sin(angle) / angle
+
+
+def check_fundamental(power, tone_bin, predicted):
+    amplitude = np.sqrt(2 * tone_power(power, tone_bin))
+    if not amplitude > 0:
+        raise MeasureError(f"no fundamental at tone bin {tone_bin}, {predicted:.4g} C per clock predicted")
+    error_db = float(20 * np.log10(amplitude / predicted))
+    if not abs(error_db) <= FUNDAMENTAL_LIMIT_DB:
+        raise MeasureError(
+            f"fundamental reads {amplitude:.4g} C per clock, {error_db:+.2f} dB from the {predicted:.4g} C "
+            f"that vfs and rseries predict (limit {FUNDAMENTAL_LIMIT_DB:g} dB)"
+        )
+    return error_db
+
+
+def run_levels(folder):
+    """Fundamental against its prediction and HD3, both in dB, of a mixer_hd3 run folder (run.sp and hd3.raw)."""
     folder = Path(folder)
-    fclk, nclk, nskip, kbb = clock_params(folder / "run.sp")
+    deck = folder / "run.sp"
+    fclk, nclk, nskip, kbb = clock_params(deck)
+    vfs, rseries = level_params(deck)
     vectors = read_raw(folder / "hd3.raw", ["time", "idiff"])
     charge = charge_per_clock(vectors["time"], vectors["idiff"], 1 / fclk, nclk, nskip)
-    return hd3_db(power_spectrum(charge), kbb)
+    power = power_spectrum(charge)
+    fundamental = check_fundamental(power, kbb, predicted_charge(fclk, nclk, kbb, vfs, rseries))
+    return fundamental, hd3_db(power, kbb)
+
+
+def run_hd3_db(folder):
+    return run_levels(folder)[1]

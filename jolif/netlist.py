@@ -37,20 +37,22 @@ def mixer_cell(sizes: dict) -> str:
     )
 
 
-def hd3_bench(spec, vcm: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP, tone_bin: int = HD3_BIN) -> str:
+def hd3_bench(spec, vcm: float, series_resistance: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP,
+              tone_bin: int = HD3_BIN, *, lo_edge: float = LO_EDGE, lo_gap: float = LO_GAP) -> str:
     fclk = spec.sampling_rate_hz
     period = 1 / fclk
     lo_period = 1 / spec.lo_frequency_hz
     fbb = tone_bin * fclk / clocks
     return environment().get_template("mixer_hd3.sp.j2").render(
         fclk=number(fclk), nclk=clocks, nskip=skip, kbb=tone_bin,
+        vfs=number(spec.full_scale_v), rseries=number(series_resistance),
         vcm=number(vcm),
         amplitude=number(spec.full_scale_v / 2), minus_amplitude=number(-spec.full_scale_v / 2),
         fif=number(spec.lo_frequency_hz + fbb),
-        lo_delay=number(0.75 * period + LO_GAP / 2),
-        lo_delay_n=number(0.75 * period + LO_GAP / 2 + lo_period / 2),
-        edge=number(LO_EDGE),
-        lo_high=number(lo_period / 2 - LO_GAP - 2 * LO_EDGE),
+        lo_delay=number(0.75 * period + lo_gap / 2),
+        lo_delay_n=number(0.75 * period + lo_gap / 2 + lo_period / 2),
+        edge=number(lo_edge),
+        lo_high=number(lo_period / 2 - lo_gap - 2 * lo_edge),
         lo_period=number(lo_period),
         step=number(HD3_MAX_STEP),
         stop=number((skip + clocks + 0.5) * period),

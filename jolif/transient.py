@@ -4,9 +4,12 @@ from jolif import kit, measure, netlist, ngspice
 
 
 def mixer_hd3(spec, sizes: dict, corner: kit.Corner, folder: Path, clocks: int = netlist.HD3_CLOCKS,
-              skip: int = netlist.HD3_SKIP, tone_bin: int = netlist.HD3_BIN, cell: str | None = None) -> float:
+              skip: int = netlist.HD3_SKIP, tone_bin: int = netlist.HD3_BIN, cell: str | None = None, *,
+              lo_edge: float = netlist.LO_EDGE, lo_gap: float = netlist.LO_GAP) -> float:
     """HD3 of the schematic cell in the mixer_hd3 deck at one corner, read as the post script reads it."""
-    title, body = netlist.hd3_bench(spec, sizes["vcm"], clocks, skip, tone_bin).split("\n", 1)
+    bench = netlist.hd3_bench(spec, sizes["vcm"], sizes["noise_resistance"], clocks, skip, tone_bin,
+                              lo_edge=lo_edge, lo_gap=lo_gap)
+    title, body = bench.split("\n", 1)
     cell = netlist.mixer_cell(sizes) if cell is None else cell
     deck = "\n".join([title, kit.model_header(corner), cell, body])
     ngspice.run(deck, folder, name="run")

@@ -1,5 +1,6 @@
 mixer_hd3: ifsdm_mixer HD3 through an ideal LO and an ideal virtual ground, written by jolif build from templates/mixer_hd3.sp.j2
 .param fclk={{ fclk }} nclk={{ nclk }} nskip={{ nskip }} kbb={{ kbb }}
+.param vfs={{ vfs }} rseries={{ rseries }}
 vss vss 0 0
 vip inp 0 sin({{ vcm }} {{ amplitude }} {{ fif }})
 vin inn 0 sin({{ vcm }} {{ minus_amplitude }} {{ fif }})

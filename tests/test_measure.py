@@ -73,16 +73,20 @@ def window_gain(angle):
     return abs(2 * np.sin(angle / 2) / angle)
 
 
-def make_run(folder, nclk, nskip, kbb, hd3, offset=0.0, clocks=None, seed=7, step=0.1e-9):
+def make_run(folder, nclk, nskip, kbb, hd3, offset=0.0, clocks=None, seed=7, step=0.1e-9, level_db=0.0, noise=0.0):
     period = 1 / FCLK
     clocks = nskip + nclk if clocks is None else clocks
     time = uneven_grid(clocks * period, period, seed, step)
     tone = (kbb + offset) * FCLK / nclk
-    current = commutated_current(time, period, tone, 10 ** (hd3 / 20))
+    current = commutated_current(time, period, tone, 10 ** (hd3 / 20)) * 10 ** (level_db / 20)
+    current += noise * np.random.default_rng(seed).standard_normal(len(time))
     write_raw(folder / "hd3.raw", time, {"idiff": current})
+
+    # the carrier of 0.1 mA is vfs / rseries
     (folder / "run.sp").write_text(
         "mixer_hd3 synthetic run\n"
         f".param fclk={FCLK:.6g} nclk={nclk} nskip={nskip} kbb={kbb}\n"
+        ".param vfs=1.25 rseries=12.5k\n"
         ".param vdd=3.0\n"
         ".end\n"
     )
@@ -229,6 +233,7 @@ NAMES = ["fclk", "nclk", "nskip", "kbb"]
 def test_params_as_signoff_copies_them():
     values = measure.read_params(CASES / "params.sp", NAMES)
     assert values == {"fclk": 25.6e6, "nclk": 2048, "nskip": 16, "kbb": 5}
+    assert measure.level_params(CASES / "params.sp") == (1.25, 12.5e3)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -240,6 +245,61 @@ def test_params_as_signoff_copies_them():
 def test_params_rejected(case, message):
     with pytest.raises(MeasureError, match=message):
         measure.read_params(CASES / case, NAMES)
+
+
+def clock_deck(folder, fclk="25.6e6", nskip="4", kbb="5"):
+    path = folder / "run.sp"
+    path.write_text(f"mixer_hd3 clock parameters\n.param fclk={fclk} nclk=256 nskip={nskip} kbb={kbb}\n.end\n")
+    return path
+
+
+@pytest.mark.parametrize("fclk, printed", [("0", "0"), ("-25.6e6", "-2.56e\\+07")])
+def test_clock_needs_a_positive_frequency(tmp_path, fclk, printed):
+    with pytest.raises(MeasureError, match=f"fclk={printed} must be positive"):
+        measure.clock_params(clock_deck(tmp_path, fclk=fclk))
+
+
+@pytest.mark.parametrize("nskip, passes", [("-1", False), ("0", True)])
+def test_clock_skip_floor(tmp_path, nskip, passes):
+    deck = clock_deck(tmp_path, nskip=nskip)
+    if passes:
+        assert measure.clock_params(deck) == (25.6e6, 256, 0, 5)
+    else:
+        with pytest.raises(MeasureError, match="nskip=-1 must be an integer of at least 0"):
+            measure.clock_params(deck)
+
+
+@pytest.mark.parametrize("kbb, passes", [("0", False), ("1", True)])
+def test_clock_tone_bin_floor(tmp_path, kbb, passes):
+    deck = clock_deck(tmp_path, kbb=kbb)
+    if passes:
+        assert measure.clock_params(deck) == (25.6e6, 256, 4, 1)
+    else:
+        with pytest.raises(MeasureError, match="kbb=0 must be an integer of at least 1"):
+            measure.clock_params(deck)
+
+
+def level_deck(folder, line):
+    path = folder / "run.sp"
+    path.write_text(f"mixer_hd3 level parameters\n.param fclk=25.6e6 nclk=256 nskip=4 kbb=5\n{line}\n.end\n")
+    return path
+
+
+@pytest.mark.parametrize("line, message", [
+    (".param vfs=1.25", "no .param rseries"),
+    ("", "no .param vfs, rseries"),
+    (".param vfs=1,25 rseries=12.5k", "vfs=1,25 is not a number"),
+    (".param vfs=1.25 rseries=12.5kk", "rseries=12.5kk is not a number"),
+    (".param vfs=0 rseries=12.5k", "vfs=0 must be positive"),
+    (".param vfs=1.25 rseries=-12.5k", "rseries=-12500 must be positive"),
+])
+def test_level_params_rejected(tmp_path, line, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.level_params(level_deck(tmp_path, line))
+
+
+def test_level_params_just_above_zero(tmp_path):
+    assert measure.level_params(level_deck(tmp_path, ".param vfs=1e-3 rseries=1m")) == (1e-3, 1e-3)
 
 
 # charge per clock
@@ -396,6 +456,40 @@ def test_hd3_rejects_an_empty_record():
         measure.hd3_db(measure.power_spectrum(np.zeros(2048)), 5)
 
 
+def test_hd3_rejects_a_harmonic_without_power():
+    power = spectrum_with({})
+    power[14:17] = 0.0
+    assert measure.check_coherence(power, 5) < measure.LEAKAGE_LIMIT_DB
+    with pytest.raises(MeasureError, match="no power at all at bin 15"):
+        measure.hd3_db(power, 5)
+
+
+# fundamental level
+
+def test_predicted_charge_against_hand():
+    # 2/pi 1.25 V / 23595.4731 ohm = 33.7257 uA at baseband, times Ts = 39.0625 ns gives
+    # 1.317412 pC, and sin(x)/x at x = pi 4/1024 = 0.0122718 is 0.999975, so 1.317379 pC
+    found = measure.predicted_charge(25.6e6, 1024, 4, 1.25, 23595.4731)
+    assert found == pytest.approx(1.317379e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("error_db, passes", [(2.99, True), (3.01, False), (-2.99, True), (-3.01, False)])
+def test_fundamental_just_inside_and_past_the_limit(error_db, passes):
+    amplitude = 2e-12
+    power = measure.power_spectrum(sine(1024, 5, amplitude))
+    predicted = amplitude * 10 ** (-error_db / 20)
+    if passes:
+        assert measure.check_fundamental(power, 5, predicted) == pytest.approx(error_db, abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match=re.escape(f"{error_db:+.2f} dB from the")):
+            measure.check_fundamental(power, 5, predicted)
+
+
+def test_fundamental_without_power():
+    with pytest.raises(MeasureError, match="no fundamental at tone bin 5"):
+        measure.check_fundamental(np.zeros(513), 5, 1e-12)
+
+
 # post script
 
 @pytest.fixture(scope="module")
@@ -473,6 +567,42 @@ def test_post_script_on_garbled_raw(tmp_path, good_run, case, message):
 def test_post_script_on_bad_params(tmp_path, good_run, case, message):
     copy_run(good_run, tmp_path)
     shutil.copy(CASES / case, tmp_path / "run.sp")
+    assert_fails(run_post(tmp_path), message)
+
+
+def test_post_script_reads_the_nominal_fundamental(good_run):
+    fundamental, _ = measure.run_levels(good_run[0])
+
+    # the images of the tone around fclk alias onto it with a weight of about 2 kbb / nclk
+    assert fundamental == pytest.approx(20 * np.log10(1 - 2 * 5 / 256), abs=0.02)
+
+
+@pytest.mark.parametrize("level_db, message", [
+    (-6.0, "-6.3[0-9] dB from the"), (-60.0, "-60.3[0-9] dB from the"), (6.0, "\\+5.6[0-9] dB from the"),
+])
+def test_post_script_rejects_a_wrong_fundamental(tmp_path, level_db, message):
+    make_run(tmp_path, nclk=256, nskip=4, kbb=5, hd3=-85.0, level_db=level_db)
+    assert_fails(run_post(tmp_path), message)
+
+
+def test_post_script_rejects_a_weak_linear_record(tmp_path):
+    # 60 dB low, without distortion and with 1 pA of noise, it passes the -80 dB row on HD3 alone
+    make_run(tmp_path, nclk=256, nskip=4, kbb=5, hd3=-400.0, level_db=-60.0, noise=1e-12)
+    vectors = measure.read_raw(tmp_path / "hd3.raw", ["time", "idiff"])
+    charge = measure.charge_per_clock(vectors["time"], vectors["idiff"], 1 / FCLK, 256, 4)
+    assert measure.hd3_db(measure.power_spectrum(charge), 5) < -80
+    assert_fails(run_post(tmp_path), "-60.3[0-9] dB from the")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param vfs=1.25 rseries=12.5k\n", "", "no .param vfs, rseries"),
+    ("vfs=1.25", "vfs=1.2.5", "vfs=1.2.5 is not a number"),
+])
+def test_post_script_on_bad_level_params(tmp_path, good_run, old, new, message):
+    copy_run(good_run, tmp_path)
+    deck = tmp_path / "run.sp"
+    assert old in deck.read_text()
+    deck.write_text(deck.read_text().replace(old, new))
     assert_fails(run_post(tmp_path), message)
 
 

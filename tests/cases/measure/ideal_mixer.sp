@@ -1,6 +1,9 @@
 ideal commutating mixer with a cubic input conductance
 .param fclk=25.6e6 nclk=128 nskip=4 kbb=5
 .param fif={fclk/2 + kbb*fclk/nclk}
+
+* 1 mS of linear conductance, each side swinging 0.5 V
+.param vfs=1.0 rseries=1k
 vip inp 0 sin(0 0.5 {fif})
 vin inn 0 sin(0 -0.5 {fif})
 
