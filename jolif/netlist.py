@@ -40,36 +40,6 @@ def mixer_cell(sizes: dict) -> str:
     )
 
 
-def hd3_bench(spec, vcm: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP, tone_bin: int = HD3_BIN) -> str:
-    fclk = spec.sampling_rate_hz
-    period = 1 / fclk
-    lo_period = 1 / spec.lo_frequency_hz
-    fbb = tone_bin * fclk / clocks
-    return environment().get_template("mixer_hd3.sp.j2").render(
-        fclk=number(fclk), nclk=clocks, nskip=skip, kbb=tone_bin,
-        vcm=number(vcm),
-        amplitude=number(spec.full_scale_v / 2), minus_amplitude=number(-spec.full_scale_v / 2),
-        fif=number(spec.lo_frequency_hz + fbb),
-        lo_delay=number(0.75 * period + LO_GAP / 2),
-        lo_delay_n=number(0.75 * period + LO_GAP / 2 + lo_period / 2),
-        edge=number(LO_EDGE),
-        lo_high=number(lo_period / 2 - LO_GAP - 2 * LO_EDGE),
-        lo_period=number(lo_period),
-        step=number(HD3_MAX_STEP),
-        stop=number((skip + clocks + 0.5) * period),
-        max_step=number(HD3_MAX_STEP),
-    )
-
-
-def write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-
-
-# two tones on bins 6 and 9, so the products on bins 3 and 12 sit clear of the tones' skirts
-IM3_BINS = (6, 9)
-
-
 def lo_drive(spec, edge: float = LO_EDGE, gap: float = LO_GAP) -> dict:
     period = 1 / spec.sampling_rate_hz
     lo_period = 1 / spec.lo_frequency_hz
@@ -82,16 +52,44 @@ def lo_drive(spec, edge: float = LO_EDGE, gap: float = LO_GAP) -> dict:
     }
 
 
+def hd3_bench(spec, vcm: float, series_resistance: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP,
+              tone_bin: int = HD3_BIN, *, lo_edge: float = LO_EDGE, lo_gap: float = LO_GAP) -> str:
+    fclk = spec.sampling_rate_hz
+    period = 1 / fclk
+    fbb = tone_bin * fclk / clocks
+    return environment().get_template("mixer_hd3.sp.j2").render(
+        fclk=number(fclk), nclk=clocks, nskip=skip, kbb=tone_bin,
+        vfs=number(spec.full_scale_v), rseries=number(series_resistance),
+        vcm=number(vcm),
+        amplitude=number(spec.full_scale_v / 2), minus_amplitude=number(-spec.full_scale_v / 2),
+        fif=number(spec.lo_frequency_hz + fbb),
+        step=number(HD3_MAX_STEP),
+        stop=number((skip + clocks + 0.5) * period),
+        max_step=number(HD3_MAX_STEP),
+        **lo_drive(spec, lo_edge, lo_gap),
+    )
+
+
+# two tones on bins 6 and 9, so the products on bins 3 and 12 sit clear of the tones' skirts
+IM3_BINS = (6, 9)
+
+
 def im3_deck(spec, vcm: float, amplitude: float, clocks: int = HD3_CLOCKS, skip: int = HD3_SKIP,
              tone_bins: tuple[int, int] = IM3_BINS) -> str:
     """Two-tone deck of the mixer cell, each tone at the given amplitude per side."""
     fclk = spec.sampling_rate_hz
+    period = 1 / fclk
     first, second = tone_bins
     return environment().get_template("mixer_im3.sp.j2").render(
         fclk=number(fclk), nclk=clocks, nskip=skip, kfirst=first, ksecond=second,
         vcm=number(vcm), amplitude=number(amplitude), minus_amplitude=number(-amplitude),
         fif_first=number(spec.lo_frequency_hz + first * fclk / clocks),
         fif_second=number(spec.lo_frequency_hz + second * fclk / clocks),
-        step=number(HD3_MAX_STEP), stop=number((skip + clocks + 0.5) / fclk), max_step=number(HD3_MAX_STEP),
+        step=number(HD3_MAX_STEP), stop=number((skip + clocks + 0.5) * period), max_step=number(HD3_MAX_STEP),
         **lo_drive(spec),
     )
+
+
+def write(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
