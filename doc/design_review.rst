@@ -210,3 +210,118 @@ the pending list (``signoff/pending``) under the key given.
      - Refusal built in ``jolif/spec.py`` and tested by
        ``tests/test_spec.py::test_lo_at_quarter_rate``. The general bound is
        not built yet, pending under ``plan:invariant:charge_errors``.
+
+Review of the mixer cell
+------------------------
+
+The mixer cell was checked after it landed, by independent calculation (noise
+referral, the baseband HD3 relation, the HD3 measurement on a known cubic) and
+by a draw of seven mutations of the cell, its bench and its sizing (seed
+20261219), each run through ``signoff run`` and the tests. Table 3 gives each
+finding with its repair. The failing cases are that review's own runs and
+calculations on the cell as it then stood (w = 4.05 um, one finger).
+
+.. list-table:: Table 3. Review of the mixer cell
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The ``mixer_hd3`` post script never checked the fundamental. A record
+       60 dB weaker printed the same HD3, and a weak linear record with 1 pA
+       of noise printed -127 dB and passed the -80 dB row.
+     - high
+     - The deck carries ``vfs`` and ``rseries``, and the post script fails
+       when the tone's charge per clock lies more than 3 dB from
+       (2/pi) vfs / rseries times the clock period and the integrate-and-dump
+       gain.
+     - ``tests/test_measure.py``: records 6 dB and 60 dB low and 6 dB high
+       fail, cases at 2.99 dB and 3.01 dB in both directions, a deck without
+       either parameter or with a garbled one fails.
+   * - M2
+     - The mixer's IM3 for two -6 dBFS tones is its baseband HD3 plus 7 dB to
+       8 dB, so the extracted -90.7 dB at ss_hot put about -83 dBc into the
+       loop, above the -84 dBc stretch row.
+     - high
+     - The tool estimates the two-tone IM3 from the same series loop and
+       sizes the switch for at most -92 dBc and -90 dB at every corner, the
+       switch term alone included. The switch grew from 4.05 um to 7.1 um.
+     - ``tests/test_mixer.py``: the two-tone estimate against a two-tone
+       transient of the schematic cell at three corners (within 2.3 dB), and
+       on a known cubic against the hand figure.
+   * - M3
+     - The rule that the switch term alone meets the bound was untested,
+       because the fake estimates made both terms equal.
+     - medium
+     - ``mixer.passes`` holds the rule, tested apart from the search.
+     - ``tests/test_mixer.py``: unequal switch and cell terms in both orders
+       at both corners, each term just past its bound.
+   * - M4
+     - Guards without a failing case: the kit minimum and the 200 um cap of
+       the switch search, ``fclk > 0``, the ``nskip`` and ``kbb`` floors, the
+       ``harmonic > 0`` check, the switch law's range.
+     - medium
+     - A case just past each. The search stopped as soon as a doubled width
+       passed the cap, without trying the cap itself, so its last step is now
+       clamped to the cap.
+     - ``tests/test_mixer.py`` and ``tests/test_measure.py``.
+   * - M5
+     - Extracted and schematic HD3 differed by 3.3 dB at tt while the notes
+       named only the 0.2 dB at ss_hot.
+     - medium
+     - See the mixer notes (*Extracted against schematic*).
+     - ``tests/test_mixer_studies.py``.
+   * - M6
+     - ``jolif build`` took 47 s on 8 cores for the mixer alone, because the
+       width search swept the switch again at every step and corner.
+     - medium
+     - The search scales one swept finger per corner, the resistor values
+       are cached, and the chosen width is swept directly to confirm. The
+       build takes 12 s.
+     - ``tests/test_mixer.py::test_scaled_law_against_a_direct_sweep``; the
+       build time in the mixer notes.
+   * - M7
+     - A switch drawn without its guard ring passed sign-off, and the layout
+       tests caught it only on synthetic sizes.
+     - low
+     - The guard-ring check of the opamp issue runs on the built GDS.
+     - Not built yet, pending under ``plan:check:guard_rings``.
+   * - M8
+     - The LO-edge term and the noise share at hot corners were known only
+       from unkept runs and a hand estimate.
+     - low
+     - A kept test of the LO-edge term at every corner, and ``.noise`` of the
+       cell at every corner.
+     - ``tests/test_lo_edges.py`` (the ss_hot case is a listed miss) and
+       ``tests/test_mixer_studies.py``.
+   * - M9
+     - The estimate swept the switch at a constant length and ignored the
+       drawn one, so a switch written at l = 1.0 um after sizing passed
+       sign-off at -81.9 dB with the estimate unchanged.
+     - medium
+     - Every estimate takes its sizes from the sizing output, which records
+       what its estimates were made for, and ``mixer.check`` refuses sizes
+       changed after sizing.
+     - ``tests/test_mixer.py``: l, w, nf, resistor length or width changed
+       after sizing fail; a doubled length raises Ron about twice.
+   * - M10
+     - Sign-off held only the -80 dB row, so mutations that lose the sizing
+       margin passed CI.
+     - medium
+     - A goal in ``signoff/ifsdm.toml`` holds the extracted figure to the
+       -90 dB bound plus the 3 dB agreement, -87 dB. The limits are
+       untouched.
+     - The goal in every sign-off run, and a test that it matches the
+       sizing's bound.
+   * - M11
+     - The bench's LO timing was checked by nothing, so LO transitions moved
+       to the clock edges passed and read 0.5 dB to 1.6 dB better.
+     - low
+     - ``measure.check_lo_timing`` reads the deck's LO sources.
+     - ``tests/test_benches.py`` on the committed deck, with decks moved to
+       the clock edges, phases not half a period apart, overlapping, missing
+       or garbled, which fail.

@@ -36,10 +36,29 @@ The tool sizes the cell in ``jolif/mixer.py`` from the declared full scale and t
 
 The input resistance follows from the noise share of the input pair, -95 dB against the DAC-equivalent amplitude in the 200 kHz band at 27 C, half of the -92 dB resistor budget. The tone comes down with the commutation gain 2/pi, while the white noise current of each resistor passes with its full density, so the two sides add 8kT/R in the band. Until the loop synthesis fixes the full-scale ratio, k is taken as 0.8, so the provisional 1.25 V full scale gives a DAC-equivalent amplitude of 1.5625 V and at most 23.6 kohm per side, switch included. The switch's on-resistance at tt is taken out of that figure before the resistor length is set, and the resistor and switch are chosen again until neither moves.
 
-The resistor width is the narrowest that keeps the resistor's own HD3 term 20 dB below the specification's limit at every corner. The switch width is the smallest multiple of 50 nm (or the kit minimum of 0.42 um) for which both the switch's own term and the combined estimate stay 10 dB below the limit at every corner, with the LO high level at each corner's supply. Asking the switch term to meet the bound alone keeps the design from resting on a cancellation between the switch and the resistor, which have opposite signs.
+The resistor width is the narrowest that keeps the resistor's own HD3 term 20 dB below the specification's limit at every corner. The switch width is the smallest multiple of 50 nm (or the kit minimum of 0.42 um) that meets two bounds at every corner, with the LO high level at each corner's supply:
 
-HD3 estimate
-------------
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - Reason
+   * - HD3 at full scale
+     - -90 dB
+     - 10 dB below the -80 dB limit
+   * - IM3 of two tones at -6 dBFS each
+     - -92 dBc
+     - the mixer's share of the IM3 budget against the -84 dBc stretch row
+
+Both the switch's own term and the whole cell must meet each bound. The switch and the resistor have opposite signs, and asking the switch term to meet the bounds alone keeps the design from resting on their cancellation. The IM3 bound is the binding one, because the switch's I|I| law puts its IM3 about 8 dB above its baseband HD3.
+
+The width search scales one swept finger of 5 um to each trial width, because the single-finger law scales with width, so each corner is swept once for the whole search. The chosen width is then swept directly, with its own finger count, and stepped up until the direct law meets both bounds. At the chosen width the scaled and the direct law agree within 2.2 % in Ron and 0.35 dB in the switch terms (``tests/test_mixer.py::test_scaled_law_against_a_direct_sweep`` checks 3 % and 1 dB). Every estimate takes its sizes from the sizing output it describes, and the sizing output records the values its estimates were made for, so ``mixer.check`` refuses sizes changed after sizing.
+
+The schematic switches carry the drain and source areas and perimeters that the layout draws (``nfet_junctions`` in ``jolif/layout/primitives.py``), the same figures that the extraction reports. Without them the schematic's ``ap`` and ``an`` nodes hold almost no capacitance while both switches are off in the LO gap, and ngspice's time step stalled at the end of an LO edge at tt with the present switch.
+
+HD3 and IM3 estimate
+--------------------
 
 One side of the mixer is the input resistor in series with the on-switch, driven by the IF tone against an ideal virtual ground. The switch law is the static current of the kit device against the voltage across it, swept in ngspice with the source at ``vcm`` and the gate at the corner supply. Its odd part holds the channel's cubic term and an I|I| term from the lateral field, and the latter dominates for small switches, so the swept law is used whole rather than a Taylor series around zero. The resistor law is R0 (1 + rho2 V^2) across the body, where rho2 = bp2 bq2^2 Efac^2 / 2 follows from the expansion of the kit model's voltage coefficient for small V, and R0 is the kit model's resistance at the corner. The series loop is solved on a phase grid of 256 points, and the third Fourier coefficient of the current gives HD3 at IF.
 
@@ -47,12 +66,34 @@ Commutation multiplies the IF current by a square wave whose third harmonic is a
 
 The even part of the switch law cancels between the two sides in the output current, but the second harmonic that it leaves in each side's current passes through it again and adds to the third, so the estimate keeps the whole law.
 
+For IM3 the same loop is solved with two tones of -6 dBFS each on bins 9 and 10 of a 512-point grid. The products at 2fa - fb and 2fb - fa come down with the LO's fundamental, as the tones do, so the worse of the two against its tone is the baseband IM3 without correction. For a cubic law the IM3 of two tones at half the amplitude is 3/4 of the IF HD3 at full amplitude, 7.0 dB above the baseband HD3, and the tests check both relations on a known cubic.
+
 Bench mixer_hd3
 ---------------
 
 The bench holds the cell with an ideal virtual ground at ``vcm`` on both outputs and an ideal LO that swings to ``{vdd}`` with 20 ps edges and a 20 ps gap, its transitions 3Ts/4 after the clock edges. The IF tone is the declared full scale, on the LO frequency plus bin 4 of a 1024-clock record (100 kHz), after 16 clocks of start-up. The post script integrates the differential output current over each clock period, as the first integrator does, and reads HD3 from a coherent Hann-windowed spectrum of the 1024 charges.
 
-The ideal LO keeps the bench on the cell's own distortion. Exploratory transients of the schematic cell with LO edges of 0.1 ns and a 0.2 ns gap, whose scripts are not kept in the repository, showed a further term that depends on the edges and the gap rather than on the switch law (-89.0 dB against -101.0 dB with 10 ps edges and a 20 ps gap, for 4 um switches and ideal 50 kohm resistors at ss_hot). No run of the project repeats it. It belongs to the LO driver, which must bound it, and it stays on the pending list under ``plan:cell:lo_driver``.
+Before it prints HD3, the post script checks that the tone arrived. The deck carries the declared full scale ``vfs`` and the series resistance per side that the sizing aims at, ``rseries`` (the 23.6 kohm noise bound, which no fault patch of the sizing changes). The tone's charge per clock must lie within 3 dB of (2/pi) vfs / rseries times the clock period and the integrate-and-dump gain at the tone. In the run folders of ``signoff run signoff/ifsdm.toml``, read again with ``measure.run_levels``, the extracted cell's tone lies 0.00 dB, -1.31 dB and +1.45 dB from that level at tt, ss_hot and ff_cold, because the resistors move with the corner. ``tests/test_benches.py`` reads the committed deck and checks the LO timing: both phases at 2/fclk, half an LO period apart, never overlapping, each transition's middle 3Ts/4 after a clock edge within 1 ps, and the high level at ``{vdd}``.
+
+The ideal LO keeps the bench on the cell's own static distortion. Real edges and a real gap add a term that depends on them rather than on the switch law. ``tests/test_lo_edges.py`` runs the bench's stimulus on the schematic cell with LO edges of 0.1 ns and a 0.2 ns gap against the ideal LO at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 ns edges, 0.2 ns gap (dB)
+     - Ideal LO (dB)
+   * - tt
+     - -104.7
+     - -126.8
+   * - ss_hot
+     - -105.3
+     - -104.2
+   * - ff_cold
+     - -100.3
+     - -110.3
+
+At tt and ff_cold the edge term stands well above the cell's static term. At ss_hot it does not stand 3 dB above it, so that case is a listed miss (``miss:test:lo_edge_term_at_ss_hot``). The term belongs to the LO driver, which must bound it, and it stays on the pending list under ``plan:cell:lo_driver``.
 
 Results
 -------
@@ -65,15 +106,15 @@ Sizes from ``make build`` on ``designs/ifsdm.toml``:
    * - Item
      - Value
    * - Switches
-     - ``nfet_g5v0d10v5``, w = 4.05 um, l = 0.5 um, one finger, each in a closed p-tap ring
+     - ``nfet_g5v0d10v5``, w = 7.1 um, l = 0.5 um, two fingers, each switch in a closed p-tap ring
    * - Resistors
-     - ``res_xhigh_po_2p85``, l = 31.79 um, one body with one bend
+     - ``res_xhigh_po_2p85``, l = 32.285 um, one body with one bend
    * - ``vcm``
      - 1.0 V
    * - Cell
-     - 420.68 um2 (``signoff run signoff/ifsdm.toml``)
+     - 469.12 um2 (``signoff run signoff/ifsdm.toml``)
 
-HD3 at the declared full scale, in dB. The estimate and its switch and resistor terms come from ``make build`` (``build/mixer/sizing.json``), the schematic transient from ``tests/test_mixer.py::test_estimate_against_transient`` (``build/mixer/estimate_vs_transient.json``), and the extracted figure from ``signoff run signoff/ifsdm.toml``.
+Estimates at the declared full scale from ``make build`` (``build/mixer/sizing.json``):
 
 .. list-table::
    :header-rows: 1
@@ -81,36 +122,59 @@ HD3 at the declared full scale, in dB. The estimate and its switch and resistor 
    * - Corner
      - Ron (ohm)
      - R0 (kohm)
-     - Switch term
-     - Resistor term
-     - Estimate
-     - Schematic transient
-     - Extracted cell
+     - HD3 switch / resistor / cell (dB)
+     - IM3 switch / resistor / cell (dBc)
    * - tt
-     - 804
-     - 22.8
-     - -95.9
-     - -107.0
-     - -98.5
-     - -100.4
-     - -97.1
+     - 450
+     - 23.15
+     - -106.0 / -107.2 / -120.7
+     - -97.8 / -100.1 / -109.0
    * - ss_hot
-     - 1459
-     - 26.2
-     - -90.1
-     - -107.0
-     - -91.2
-     - -90.9
-     - -90.7
+     - 817
+     - 26.60
+     - -100.5 / -107.2 / -105.2
+     - -92.4 / -100.1 / -96.5
    * - ff_cold
-     - 516
-     - 19.4
-     - -99.7
-     - -107.0
-     - -104.1
-     - -102.3
-     - -103.8
+     - 287
+     - 19.67
+     - -109.6 / -107.2 / -121.1
+     - -101.5 / -100.1 / -119.7
 
-The limit is -80 dB. The estimate agrees with the schematic transient within 3 dB at every corner, and the extracted cell reads within 0.2 dB of the schematic transient at ss_hot, the worst corner. The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -103.6 dB against an estimate of -99.7 dB. That case misses its 3 dB and stays in the test suite as a listed miss (``miss:test:estimate_against_transient_ff_cold_switch``). At ff_cold the switch term is small enough that terms the static estimate leaves out, such as the charge moved at the LO edges, are of the same order.
+The estimates against transients of the schematic cell (``tests/test_mixer.py``, ``build/mixer/estimate_vs_transient.json``) and the extracted cell in the ``mixer_hd3`` bench (``signoff run signoff/ifsdm.toml``):
 
-The fault ``mixer_quarter_width`` writes the switches at 1.01 um. In the same sign-off run the extracted cell then reads -77.4 dB to -66.3 dB over the three corners and fails the row at each.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD3 estimate
+     - HD3 schematic
+     - HD3 extracted
+     - IM3 estimate
+     - IM3 schematic
+   * - tt
+     - -120.7
+     - -126.8
+     - -122.1
+     - -109.0
+     - -108.9
+   * - ss_hot
+     - -105.2
+     - -104.2
+     - -104.9
+     - -96.5
+     - -96.3
+   * - ff_cold
+     - -121.1
+     - -110.3
+     - -116.6
+     - -119.7
+     - -117.5
+
+The limit is -80 dB, and sign-off also holds the extracted figure to the sizing bound plus the estimate's 3 dB agreement, -87 dB, as a goal. The IM3 estimate agrees with the two-tone transient within 2.3 dB at every corner, with both tones within 0.01 dB of the level that the series resistance predicts. At ss_hot, the worst corner, the HD3 estimate agrees within 1.1 dB. At tt and ff_cold the cell's estimate lies near -120 dB, where the switch and resistor terms of opposite sign nearly cancel, and the transient differs by 6.2 dB and 10.9 dB. Those two cases miss their 3 dB and are listed (``miss:test:estimate_against_transient_tt`` and ``miss:test:estimate_against_transient_ff_cold``). The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -105.3 dB against an estimate of -109.6 dB, also a listed miss (``miss:test:estimate_against_transient_ff_cold_switch``). Below about -105 dB, terms that the static estimate leaves out, such as the charge moved at the LO edges, are of the same order as the static terms.
+
+The fault ``mixer_quarter_width`` writes the switches at 1.775 um. In the same sign-off run the extracted cell then reads -87.0 dB to -76.1 dB over the three corners and fails the row at ss_hot.
+
+Build time
+----------
+
+``time build/venv/bin/python -m jolif build designs/ifsdm.toml`` on an 8-core machine took 47 s (93 s of processor time) before the width search used the scaled law, when every bisection step swept the switch at every corner and the resistor was simulated anew at each step. It takes 12 s (16 s of processor time) with one reference sweep per corner, cached resistor values and a direct sweep of the chosen width.

@@ -455,8 +455,7 @@ def size(spec) -> dict:
         "switch": switch_sizes(width),
         "resistor": {"tag": tag, "w": RESISTOR_WIDTHS[tag], "l": length, "bends": RESISTOR_BENDS},
     }
-    sizes["estimates"] = [item.__dict__ for item in estimates(sizes, amplitude)]
-    sizes["estimated_for"] = estimated_for(sizes)
+    sizes.update(estimated(sizes))
     return sizes
 
 
@@ -468,6 +467,13 @@ def estimated_for(sizes: dict) -> dict:
         "switch": {key: sizes["switch"][key] for key in ("w", "l", "nf")},
         "resistor": {key: sizes["resistor"][key] for key in ("tag", "l")},
     }
+
+
+def estimated(sizes: dict) -> dict:
+    """Estimates of a sizing output, made from a copy of the values they depend on, with that copy."""
+    made_for = estimated_for(sizes)
+    found = estimates(made_for, made_for["amplitude"])
+    return {"estimates": [item.__dict__ for item in found], "estimated_for": made_for}
 
 
 def devices(sizes: dict) -> list[tuple[str, str, dict]]:
