@@ -9,7 +9,7 @@ vlon lon 0 pulse(0 {vdd} 6.8369375e-08 2e-11 2e-11 3.90025e-08 7.8125e-08)
 vgp outp 0 1
 vgn outn 0 1
 xdut inp inn lop lon outp outn vss ifsdm_mixer
-.options reltol=1e-5 abstol=1e-14 method=trap
+.options reltol=1e-6 abstol=1e-14 method=trap
 .control
 tran 5e-10 4.06445313e-05 0 5e-10
 set filetype=ascii

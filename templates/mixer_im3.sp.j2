@@ -10,7 +10,7 @@ vlon lon 0 pulse(0 {vdd} {{ lo_delay_n }} {{ edge }} {{ edge }} {{ lo_high }} {{
 vgp outp 0 {{ vcm }}
 vgn outn 0 {{ vcm }}
 xdut inp inn lop lon outp outn vss ifsdm_mixer
-.options reltol=1e-5 abstol=1e-14 method=trap
+.options reltol=1e-6 abstol=1e-14 method=trap
 .control
 tran {{ step }} {{ stop }} 0 {{ max_step }}
 set filetype=ascii

@@ -300,13 +300,10 @@ def listed_miss(name):
     return pytest.mark.xfail(reason=f"listed miss miss:test:{name}", raises=AssertionError, strict=True)
 
 
-# at tt and ff_cold the whole cell's estimate rests on the switch and resistor terms cancelling
-# near -120 dB, below the terms that the static estimate leaves out
+# at ff_cold the whole cell's estimate rests on the switch and resistor terms cancelling near
+# -121 dB, where the bench's reltol of 1e-6 is not yet converged
 @pytest.mark.parametrize("name", [
-    pytest.param("tt", marks=listed_miss("estimate_against_transient_tt")),
-    "ss_hot",
-    pytest.param("ff_cold", marks=listed_miss("estimate_against_transient_ff_cold")),
-    pytest.param("ff_cold:switch", marks=listed_miss("estimate_against_transient_ff_cold_switch")),
+    "tt", "ss_hot", pytest.param("ff_cold", marks=listed_miss("estimate_against_transient_ff_cold")), "ff_cold:switch",
 ])
 def test_estimate_against_transient(transients, name):
     figures = transients[name]

@@ -101,7 +101,7 @@ def bench_reltol(body):
 
 
 def hd3_deck(inputs, sizes, corner, cell, reltol):
-    title, body = netlist.hd3_bench(inputs, sizes["vcm"]).split("\n", 1)
+    title, body = netlist.hd3_bench(inputs, sizes["vcm"], sizes["noise_resistance"]).split("\n", 1)
     bench_reltol(body)
     body = re.sub(r"\breltol=\S+", f"reltol={reltol:g}", body)
     return "\n".join([title, kit.model_header(corner), cell, body])
@@ -115,7 +115,7 @@ def hd3_agrees(first, second, limit=HD3_AGREEMENT_DB):
 def orientation(inputs, sized, tmp_path_factory):
     folder = tmp_path_factory.mktemp("orientation")
     cell = netlist.mixer_cell(sized)
-    bench = bench_reltol(netlist.hd3_bench(inputs, sized["vcm"]))
+    bench = bench_reltol(netlist.hd3_bench(inputs, sized["vcm"], sized["noise_resistance"]))
     reference = float(f"{bench / RELTOL_STEP:.3g}")
 
     # Magic extracts the present layout with the ends of xrp reversed
@@ -142,7 +142,12 @@ def orientation(inputs, sized, tmp_path_factory):
     return table
 
 
-@pytest.mark.parametrize("name", CORNERS)
+# at ff_cold the cell reads near -121 dB, where even the reference tolerance moves the figure by more
+ORIENTATION_MISS = pytest.mark.xfail(reason="listed miss miss:test:mixer_resistor_orientation_ff_cold",
+                                     raises=AssertionError, strict=True)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", pytest.param("ff_cold", marks=ORIENTATION_MISS)])
 def test_resistor_orientation_leaves_hd3(orientation, name):
     figures = orientation[name]
     assert hd3_agrees(figures["reversed_db"], figures["schematic_db"]), f"{name}: {figures}"
@@ -152,8 +157,7 @@ BENCH_MISS = pytest.mark.xfail(reason="listed miss miss:test:mixer_hd3_bench_rel
                                strict=True)
 
 
-@pytest.mark.parametrize("name", [pytest.param("tt", marks=BENCH_MISS), "ss_hot",
-                                  pytest.param("ff_cold", marks=BENCH_MISS)])
+@pytest.mark.parametrize("name", ["tt", "ss_hot", pytest.param("ff_cold", marks=BENCH_MISS)])
 def test_bench_reltol_is_converged(orientation, name):
     figures = orientation[name]
     assert hd3_agrees(figures["schematic_bench_db"], figures["schematic_db"]), f"{name}: {figures}"
@@ -294,13 +298,14 @@ def noise_miss(case):
     return pytest.mark.xfail(reason=f"listed miss miss:test:mixer_noise_{case}", raises=AssertionError, strict=True)
 
 
-@pytest.mark.parametrize("name", CORNERS)
-@pytest.mark.parametrize("case", [
-    pytest.param("cell", marks=noise_miss("cell")),
-    pytest.param("resistors", marks=noise_miss("resistors")),
-    pytest.param("resistors_plain_switch", marks=noise_miss("resistors_plain_switch")),
-    pytest.param("switches", marks=noise_miss("switches")),
-    "plain",
+# the kit's resistor body makes no noise in ngspice, and its switch noise reads wrong except at ss_hot
+NOISE_MISSES = {(case, name) for case in ("cell", "resistors", "resistors_plain_switch") for name in CORNERS}
+NOISE_MISSES |= {("switches", "tt"), ("switches", "ff_cold")}
+
+
+@pytest.mark.parametrize("case, name", [
+    pytest.param(case, name, marks=noise_miss(case)) if (case, name) in NOISE_MISSES else (case, name)
+    for case in ("cell", "resistors", "resistors_plain_switch", "switches", "plain") for name in CORNERS
 ])
 def test_noise_against_hand(noise, case, name):
     figures = noise[name][case]
