@@ -6,9 +6,11 @@ from jolif.layout.mixer import PORTS, draw_mixer
 from jolif.layout.primitives import (
     LayoutError,
     draw_nfet_g5v0d10v5,
+    draw_pfet_g5v0d10v5,
     draw_res_xhigh_po,
     extracted_length,
     leg_length,
+    pfet_junctions,
 )
 
 FIRST = {"switch": {"w": 10.0, "l": 0.5, "nf": 2}, "resistor": {"w": 1.41, "l": 35.0, "bends": 1}}
@@ -53,8 +55,7 @@ def test_top_cell_name(mixer):
     assert top.name == "ifsdm_mixer"
 
 
-def test_every_shape_on_grid(mixer):
-    layout, top = mixer
+def off_grid(layout):
     off = []
     for cell in layout.each_cell():
         for index in layout.layer_indexes():
@@ -70,7 +71,12 @@ def test_every_shape_on_grid(mixer):
             shift = instance.trans.disp
             if shift.x % 5 or shift.y % 5:
                 off.append((cell.name, shift))
-    assert not off
+    return off
+
+
+def test_every_shape_on_grid(mixer):
+    layout, top = mixer
+    assert not off_grid(layout)
 
 
 def test_each_switch_has_one_closed_ring(mixer):
@@ -272,3 +278,133 @@ def test_gap_limit():
     draw_res_xhigh_po(layout, "edge", 1.41, 35.0, 1, gap=0.21)
     with pytest.raises(LayoutError, match="gap="):
         draw_res_xhigh_po(layout, "below", 1.41, 35.0, 1, gap=0.205)
+
+
+PFETS = [(4.0, 0.5, 1), (12.0, 1.0, 3), (0.42, 0.5, 1), (10.0, 0.5, 2), (40.0, 1.0, 8), (4.005, 0.505, 1)]
+
+
+@pytest.fixture(scope="module", params=PFETS, ids=[f"w{w}_l{l}_nf{nf}" for w, l, nf in PFETS])
+def pfet(request):
+    layout = db.Layout()
+    layout.dbu = lay.DBU_UM
+    device = draw_pfet_g5v0d10v5(layout, "load", *request.param)
+    return layout, device, request.param
+
+
+def own(layout, device, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(device.cell.shapes(index)).merged()
+
+
+def test_pfet_every_shape_on_grid(pfet):
+    layout, device, sizes = pfet
+    assert not off_grid(layout)
+
+
+def test_pfet_fingers_add_up(pfet):
+    layout, device, (w, l, nf) = pfet
+    gates = list((own(layout, device, lay.DIFF) & own(layout, device, lay.POLY)).merged().each())
+    assert len(gates) == nf
+    assert {gate.bbox().width() for gate in gates} == {round(l * 1000)}
+    assert sum(gate.bbox().height() for gate in gates) == round(w * 1000)
+    assert set(device.pins) == {"gate", "source", "drain", "body"}
+
+
+def test_pfet_ring_closed_round_diffusion(pfet):
+    layout, device, sizes = pfet
+    diffusion = own(layout, device, lay.DIFF)
+    assert diffusion.count() == 1
+    for layer in (lay.TAP, lay.MET1, lay.LI1, lay.NSDM):
+        rings = closed_rings(own(layout, device, layer))
+        assert len(rings) == 1, layer
+        hole = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
+        assert (diffusion - hole).is_empty(), layer
+
+
+def test_pfet_well_encloses_ring(pfet):
+    layout, device, sizes = pfet
+    well = own(layout, device, lay.NWELL)
+    tap = own(layout, device, lay.TAP)
+    assert well.count() == 1
+    assert (tap.sized(330) - well).is_empty()
+    assert not (tap.sized(335) - well).is_empty()
+    assert (well - own(layout, device, lay.HVI)).is_empty()
+    assert own(layout, device, lay.HVNTM).is_empty()
+
+
+def test_pfet_implants_by_type(pfet):
+    layout, device, sizes = pfet
+    diffusion = own(layout, device, lay.DIFF)
+    tap = own(layout, device, lay.TAP)
+    pplus = own(layout, device, lay.PSDM)
+    nplus = own(layout, device, lay.NSDM)
+    assert (diffusion - pplus).is_empty()
+    assert (tap - nplus).is_empty()
+    assert (pplus & nplus).is_empty()
+
+
+def test_pfet_pins_leave_ring_upwards(pfet):
+    layout, device, sizes = pfet
+    ring = own(layout, device, lay.TAP).bbox()
+    for terminal in ("gate", "source", "drain"):
+        pin = device.pins[terminal]
+        assert pin.layer == lay.MET2
+        assert pin.box.bottom >= ring.top, terminal
+    body = device.pins["body"]
+    assert body.layer == lay.MET1
+    assert (db.Region(body.box) - own(layout, device, lay.MET1)).is_empty()
+
+
+@pytest.mark.parametrize("w, l, nf", [(4.0, 0.5, 1), (12.0, 1.0, 3), (10.0, 0.5, 2)])
+def test_pfet_shares_nfet_fingers(w, l, nf):
+    layout = db.Layout()
+    pmos = draw_pfet_g5v0d10v5(layout, "p", w, l, nf)
+    nmos = draw_nfet_g5v0d10v5(layout, "n", w, l, nf)
+    for layer in (lay.DIFF, lay.POLY, lay.LICON1, lay.LI1, lay.MCON, lay.MET1, lay.VIA, lay.MET2):
+        index = layout.layer(*layer)
+        assert (db.Region(pmos.cell.shapes(index)) ^ db.Region(nmos.cell.shapes(index))).is_empty(), layer
+    assert pmos.pins == nmos.pins
+
+
+@pytest.mark.parametrize("w, l, nf, name", [
+    (4.0, 0.5003, 1, "l="),
+    (4.0, 0.495, 1, "l=.*pfet_g5v0d10v5"),
+    (10.002, 0.5, 1, "w="),
+    (10.0, 0.5, 0, "nf="),
+    (10.0, 0.5, -1, "nf="),
+    (10.0, 0.5, 2.0, "nf"),
+    (10.0, 0.5, 3, "w="),
+    ("wide", 0.5, 1, "w "),
+    (None, 0.5, 1, "w "),
+    (4.0, float("nan"), 1, "l "),
+])
+def test_pfet_bad_parameter_names_itself(w, l, nf, name):
+    layout = db.Layout()
+    with pytest.raises(LayoutError, match=name):
+        draw_pfet_g5v0d10v5(layout, "bad", w, l, nf)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("edge, below, nf", [(0.42, 0.415, 1), (0.84, 0.83, 2)])
+def test_pfet_narrowest_finger_draws_and_next_below_stops(edge, below, nf):
+    layout = db.Layout()
+    draw_pfet_g5v0d10v5(layout, "edge", edge, 0.5, nf)
+    with pytest.raises(LayoutError, match="w="):
+        draw_pfet_g5v0d10v5(layout, "below", below, 0.5, nf)
+
+
+# drain and source diffusion Magic 8.3 extracted from drawn pfets, summed over fingers (um2, um)
+MAGIC_PFET_JUNCTIONS = [
+    (4.0, 1, 1.16, 8.58, 1.16, 8.58),
+    (12.0, 3, 2.32, 17.16, 2.32, 17.16),
+    (0.42, 1, 0.1218, 1.42, 0.1218, 1.42),
+    (10.0, 2, 1.45, 10.58, 2.9, 21.16),
+]
+
+
+@pytest.mark.parametrize("w, nf, ad, pd, area_source, ps", MAGIC_PFET_JUNCTIONS)
+def test_pfet_junctions_match_magic(w, nf, ad, pd, area_source, ps):
+    junctions = pfet_junctions(w, nf)
+    assert junctions == pytest.approx({"ad": ad, "pd": pd, "as": area_source, "ps": ps}, abs=1e-9)

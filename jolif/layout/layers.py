@@ -2,6 +2,7 @@ DBU_UM = 0.001
 GRID = 5
 
 # front end
+NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)

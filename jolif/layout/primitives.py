@@ -20,9 +20,9 @@ SLOT_WIDTH = 190
 SLOT_LENGTH = 2000
 SLOT_SPACE = 350
 
-# thick-oxide nfet (nm)
-NFET_MIN_W = 420
-NFET_MIN_L = 500
+# thick-oxide nfet and pfet (nm)
+MOS_MIN_W = 420
+MOS_MIN_L = 500
 SOURCE_DRAIN = 290
 LICON_DIFF = 60
 GATE_ENDCAP = 130
@@ -39,6 +39,7 @@ MET1_SPACE = 140
 IMPLANT = 125
 HVNTM_ENCLOSURE = 185
 HVI_ENCLOSURE = 185
+NWELL_TAP = 330
 
 # xhigh_po resistor (nm)
 HEAD = 2080
@@ -124,32 +125,41 @@ def put_via(cell, x, y):
     put(cell, lay.VIA, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
-def nfet_sizes(w, l, nf):
+def mos_sizes(w, l, nf, device):
     if isinstance(nf, bool) or not isinstance(nf, int):
         raise LayoutError(f"nf must be a whole number of fingers, got {nf!r}")
     if nf < 1:
         raise LayoutError(f"nf={nf} must be at least 1")
     width = to_nm(w, "w")
     length = to_nm(l, "l")
-    if length < NFET_MIN_L:
-        raise LayoutError(f"l={l} um is below the 0.5 um minimum of nfet_g5v0d10v5")
+    if length < MOS_MIN_L:
+        raise LayoutError(f"l={l} um is below the 0.5 um minimum of {device}")
     if width % (nf * lay.GRID):
         raise LayoutError(f"w={w} um does not split into {nf} fingers on the 5 nm grid")
     finger = width // nf
-    if finger < NFET_MIN_W:
+    if finger < MOS_MIN_W:
         raise LayoutError(f"w={w} um gives {finger / 1000:g} um fingers, below the 0.42 um minimum")
     return finger, length
 
 
-def draw_nfet_g5v0d10v5(layout, name, w, l, nf):
-    """Thick-oxide nfet in a closed p-tap ring; gate, source and drain leave the ring upwards on met2."""
-    finger, length = nfet_sizes(w, l, nf)
-    cell = layout.create_cell(name)
+def nfet_sizes(w, l, nf):
+    return mos_sizes(w, l, nf, "nfet_g5v0d10v5")
+
+
+@dataclass
+class Fingers:
+    diffusion: db.Box
+    inner: db.Box
+    terminals: tuple
+
+
+def draw_fingers(cell, finger, length, nf):
+    """Diffusion, gates and met1 columns of a thick-oxide MOS; returns the room its tap ring must leave."""
     pitch = SOURCE_DRAIN + length
     right = (nf + 1) * SOURCE_DRAIN + nf * length
 
     # diffusion and gates
-    put(cell, lay.DIFF, 0, 0, right, finger)
+    diffusion = put(cell, lay.DIFF, 0, 0, right, finger)
     bar_bottom = finger + GATE_BAR_GAP
     bar_top = bar_bottom + GATE_BAR
     gates = [SOURCE_DRAIN + index * pitch for index in range(nf)]
@@ -200,33 +210,74 @@ def draw_nfet_g5v0d10v5(layout, name, w, l, nf):
     put(cell, lay.MET2, drains[0] - RISER // 2, middle - RISER // 2, drains[-1] + RISER // 2, middle + RISER // 2)
     drain_x = drains[(len(drains) - 1) // 2]
 
-    # implants
-    put(cell, lay.NSDM, -IMPLANT, -IMPLANT, right + IMPLANT, finger + IMPLANT)
-    put(cell, lay.HVNTM, -HVNTM_ENCLOSURE, -HVNTM_ENCLOSURE, right + HVNTM_ENCLOSURE, finger + HVNTM_ENCLOSURE)
-
-    # guard ring
     inner = db.Box(-DIFF_TAP, source_bar.bottom - MET1_SPACE, gate_bar.right + MET1_SPACE,
                    max(gate_bar.top + MET1_SPACE, bar_top + 100, contact_top + POLY_CONTACT_TAP))
-    outer = guard_ring(cell, inner)
-    put(cell, lay.HVI, outer.left - HVI_ENCLOSURE, outer.bottom - HVI_ENCLOSURE, outer.right + HVI_ENCLOSURE,
-        outer.top + HVI_ENCLOSURE)
+    terminals = (("source", source_x, source_y), ("drain", drain_x, middle), ("gate", gate_x, gate_y))
+    return Fingers(diffusion, inner, terminals)
 
-    # risers over the ring
+
+def draw_risers(cell, fingers, outer):
+    """Gate, source and drain on met2 from the device up across the ring; the body pin is the ring's top met1."""
     exit_y = outer.top + RISER
     pins = {}
-    for terminal, x, y in (("source", source_x, source_y), ("drain", drain_x, middle), ("gate", gate_x, gate_y)):
+    for terminal, x, y in fingers.terminals:
         put(cell, lay.MET2, x - RISER // 2, y - RISER // 2, x + RISER // 2, exit_y)
         pins[terminal] = Pin(lay.MET2, db.Box(x - RISER // 2, exit_y - RISER, x + RISER // 2, exit_y))
     pins["body"] = Pin(lay.MET1, db.Box(outer.left, outer.top - RING, outer.right, outer.top))
-    return Device(cell, pins)
+    return pins
+
+
+def put_around(cell, layer, box, grow):
+    return put(cell, layer, box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
+
+
+def draw_nfet_g5v0d10v5(layout, name, w, l, nf):
+    """Thick-oxide nfet in a closed p-tap ring; gate, source and drain leave the ring upwards on met2."""
+    finger, length = nfet_sizes(w, l, nf)
+    cell = layout.create_cell(name)
+    fingers = draw_fingers(cell, finger, length, nf)
+
+    # implants
+    put_around(cell, lay.NSDM, fingers.diffusion, IMPLANT)
+    put_around(cell, lay.HVNTM, fingers.diffusion, HVNTM_ENCLOSURE)
+
+    # guard ring
+    outer = guard_ring(cell, fingers.inner)
+    put_around(cell, lay.HVI, outer, HVI_ENCLOSURE)
+
+    return Device(cell, draw_risers(cell, fingers, outer))
+
+
+def draw_pfet_g5v0d10v5(layout, name, w, l, nf):
+    """Thick-oxide pfet in a closed n-tap ring within its own n-well; pins leave the ring as the nfet's do."""
+    finger, length = mos_sizes(w, l, nf, "pfet_g5v0d10v5")
+    cell = layout.create_cell(name)
+    fingers = draw_fingers(cell, finger, length, nf)
+
+    # implant, no HVNTM on a p device
+    put_around(cell, lay.PSDM, fingers.diffusion, IMPLANT)
+
+    # guard ring and well
+    outer = tap_ring(cell, fingers.inner, lay.NSDM)
+    well = put_around(cell, lay.NWELL, outer, NWELL_TAP)
+
+    # HVI is drawn on the well outline because the kit's deck wants every HV n-well wholly inside it.
+    put_around(cell, lay.HVI, well, 0)
+
+    return Device(cell, draw_risers(cell, fingers, outer))
 
 
 def guard_ring(cell, inner):
     """Closed p-tap ring around inner with licon, li1, mcon and met1 all round; returns its outer box."""
+    return tap_ring(cell, inner, lay.PSDM)
+
+
+def tap_ring(cell, inner, implant_layer):
+    """Closed tap ring under implant_layer around inner with licon, li1, mcon and met1 all round."""
     outer = put_ring(cell, lay.TAP, inner, RING)
     put_ring(cell, lay.MET1, inner, RING)
     implant = db.Box(inner.left + IMPLANT, inner.bottom + IMPLANT, inner.right - IMPLANT, inner.top - IMPLANT)
-    put_ring(cell, lay.PSDM, implant, RING + 2 * IMPLANT)
+    put_ring(cell, implant_layer, implant, RING + 2 * IMPLANT)
     li_inner = inner.enlarged(RING_LI_INSET, RING_LI_INSET)
     put_ring(cell, lay.LI1, li_inner, RING - 2 * RING_LI_INSET)
     near = RING_LI_INSET
@@ -358,3 +409,8 @@ def nfet_junctions(w, nf):
         "ad": drains * finger * strip, "pd": drains * 2 * (finger + strip),
         "as": sources * finger * strip, "ps": sources * 2 * (finger + strip),
     }
+
+
+def pfet_junctions(w, nf):
+    """Drain and source diffusion of draw_pfet_g5v0d10v5, whose strips are drawn as the nfet's."""
+    return nfet_junctions(w, nf)
