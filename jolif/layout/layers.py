@@ -2,6 +2,7 @@ DBU_UM = 0.001
 GRID = 5
 
 # front end
+NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -24,6 +25,7 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 
 # text and pins
+TEXT = (83, 44)
 LI1_LABEL = (67, 5)
 LI1_PIN = (67, 16)
 MET1_LABEL = (68, 5)
