@@ -25,6 +25,7 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 
 # text and pins
+TEXT = (83, 44)
 LI1_LABEL = (67, 5)
 LI1_PIN = (67, 16)
 MET1_LABEL = (68, 5)
