@@ -4,14 +4,19 @@ import shutil
 import sys
 from pathlib import Path
 
-from jolif import kit, mixer, netlist, rules, spec
+from jolif import gmid, kit, mixer, netlist, ngspice, rules, spec
 from jolif.layout import mixer as mixer_layout
 from jolif.layout.primitives import LayoutError
 
 
 def build(design: Path, out: Path) -> None:
-    # everything is computed before the first file is written
     inputs = spec.load(design)
+
+    # the tables are a cache in out, checked before any size is taken from them
+    gmid.build(out)
+    gmid.check_all(out)
+
+    # every size is computed before the first netlist or layout is written
     sizes = mixer.size(inputs)
     mixer.check(sizes)
     cell = netlist.mixer_cell(sizes)
@@ -35,7 +40,8 @@ def main(argv=None) -> int:
 
     try:
         build(args.design, args.out)
-    except (spec.SpecError, mixer.MixerError, rules.RuleError, LayoutError, kit.KitError) as error:
+    except (spec.SpecError, gmid.GmidError, mixer.MixerError, rules.RuleError, LayoutError, kit.KitError,
+            ngspice.SimulationError) as error:
         print(f"jolif: {error}", file=sys.stderr)
         return 2
     if args.benches:

@@ -1,39 +1,3 @@
-"""gm/ID tables of the thick-oxide devices, swept in ngspice at every corner.
-
-One deck per device and corner holds one instance per length, all on the same four
-nodes, and steps the drain and bulk sources through the grid with a .dc sweep of the
-gate at each step. Every instance's operating point is read from ngspice's device
-parameters (@m.xN.m<device>[...]: the kit's subcircuit names its BSIM4 instance
-M<device>) and written with wrdata, one file per gate sweep.
-
-The parameters gm and gds are those of the intrinsic device, between its internal
-source and drain nodes. The kit's subcircuit puts the diffusion resistances rs and rd
-(rsh * nrs, rsh * nrd, bias independent with rdsmod = 0) outside them, so the terminal
-values are taken as
-
-    gm_t = gm / (1 + (gm + gmbs + gds) rs + gds rd),  gds_t = gds / (same),
-
-with rs and rd fitted from the internal vgs and vds the device reports against the
-applied ones (held to SERIES_FIT_V at every point).
-
-The drain current id is the channel current, the one the source carries; gm/ID is
-taken with it. The model adds an impact-ionization current isub from drain to bulk,
-which at a high |vds| is several per cent of id for the pfet and whose slope against vds
-exceeds the channel's gds several times at ff_cold, so gds is the drain's: the
-channel's gds_t plus d isub / d vds, a central difference of two more gate sweeps at
-vds -+ VDS_DELTA_V. isub is stored as well; the drain carries id + isub. gm/gds leaves
-out d isub / d vgs, which would only add to the gain.
-
-Cgg, Cgs and Cgd are the intrinsic -dQg/dV plus the overlap capacitances (cgso, cgdo,
-cgbo), which is what an AC run sees at the gate; junction capacitances are not included.
-pfet quantities are magnitudes: vgs, vds, vsb, the currents and vth are all positive.
-Per-width quantities are divided by the swept width, one finger of WIDTH_UM.
-
-The table check runs the device directly at fixed points, a .op for the source's
-current and AC runs at 1 Hz for gm at the source and gds at the drain, and holds id,
-gm and gds to TOLERANCE.
-"""
-
 import dataclasses
 import hashlib
 import json
@@ -104,10 +68,6 @@ POSITIVE = ("id", "gm", "gds", "gm_gds", "ft", "cgg", "cgs", "cgd")
 
 # device parameters read from every instance
 PARAMETERS = ("id", "isub", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vgs", "vds")
-
-# ngspice 45 evaluates BSIM4 devices on two OpenMP threads unless told otherwise, whatever
-# OMP_NUM_THREADS says; each run here keeps to one, set before the first analysis
-NUM_THREADS = "set num_threads=1"
 
 # the fitted series resistances must explain the internal voltages to this
 SERIES_FIT_V = 1e-5
@@ -207,30 +167,11 @@ def _tail(values: np.ndarray, decreasing: bool) -> int:
 
 @dataclass(eq=False)
 class Table:
-    """gm/ID table of one device at one corner.
+    """gm/ID table of one device at one corner, arrays shaped (length, vds, vsb, vgs).
 
-    Arrays of STORED quantities have the shape (length, vds, vsb, vgs); the axes hold
-    magnitudes in um and V. Look points up by gm/ID, by overdrive or by current density
-    at a length, |vds| and vsb inside the grid:
-
-      table.lookup("id", l=1.0, vds=0.6, vsb=0.0, gm_id=12.0)    current density, A/um
-      table.point(l=1.0, vds=0.6, vsb=0.0, gm_id=12.0)           every quantity, a dict
-      table.lookup("gm_id", 1.0, 0.6, 0.0, id_per_um=0.5e-6)     gm/ID at a density, as a
-                                                                  sized device sees it at another corner
-
-    On each grid curve (one length, vds and vsb against the gate) the point is found where
-    gm/ID, the overdrive or the density takes the asked value, on the curve's branch that
-    is monotonic up to the top of the sweep. For gm/ID that branch starts where gm/ID last
-    peaks going down from strong inversion: for the nfet at a hump in moderate inversion,
-    below which the model's weak-inversion gm/ID first dips (and for long devices rises
-    again only at currents of no use), for the pfet mostly at the bottom of the sweep.
-    A larger gm/ID is refused. Between the two gate steps around the point,
-    quantities in POSITIVE are interpolated as logarithms and the others linearly, with
-    the fraction of the step at which gm/ID or the overdrive (linearly) or the density
-    (as a logarithm) takes the value. The curves around the asked length, vds and vsb are
-    then blended multilinearly in log length, vds and vsb, again on the logarithms of the
-    quantities in POSITIVE, so that their products and ratios hold (gm_gds is gm / gds,
-    ft is gm / (2 pi cgg)). Exactly on a grid point only that curve counts.
+    A point is found on each grid curve on its branch that is monotonic up to the top of the
+    sweep, then the curves around it are blended in log length, vds and vsb, on logarithms
+    of the positive quantities so that gm_gds and ft stay exact ratios.
     """
     record: dict
     l: np.ndarray
@@ -459,7 +400,7 @@ def sweep_deck(device: str, corner: kit.Corner) -> tuple[str, list[SweepFile]]:
              "vg g 0 0", f"vd d 0 {sign * VDS_V[0]:g}", "vb b 0 0"]
     for index, length in enumerate(LENGTHS_UM):
         lines.append(f"x{index + 1} d g 0 b {device} w={WIDTH_UM:g} l={length:g} nf={FINGERS}")
-    lines += [".control", NUM_THREADS, "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(sweep_columns(device))]
     files = []
     stop = sign * VGS_MAX_V
@@ -715,7 +656,6 @@ vs s 0 dc 0
 vb b 0 dc {-sign * vsb:.9g}
 x1 d g s b {device} w={WIDTH_UM:g} l={l:g} nf={FINGERS}
 .control
-{NUM_THREADS}
 set numdgt=10
 op
 let check_id = abs(i(vs))

@@ -9,6 +9,8 @@ class SimulationError(RuntimeError):
     pass
 
 
+SPICEINIT = "set num_threads=1\n"
+
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -26,6 +28,10 @@ def run(deck: str, folder: Path | None = None, name: str = "run", max_seconds: i
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{name}.sp"
     path.write_text(deck)
+
+    # ngspice 45 evaluates BSIM4 devices on two OpenMP threads whatever OMP_NUM_THREADS says,
+    # and reads this file from the folder it starts in
+    (work / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=work, env=env, capture_output=True,

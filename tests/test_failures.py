@@ -90,3 +90,8 @@ def test_direct_law_met_on_the_last_step(monkeypatch):
     monkeypatch.setattr(mixer, "estimates", lambda sizes, amplitude: widths.append(sizes["switch"]["w"]) or [])
     monkeypatch.setattr(mixer, "passes", lambda found, bounds: len(widths) == mixer.CONFIRM_STEPS)
     assert mixer.confirmed_width(4.0, "2p85", 30.0, 0.625, mixer.Bounds(-90.0, -92.0)) == 4.95
+
+
+def test_ngspice_runs_on_one_thread(tmp_path):
+    deck = "* thread count\nr1 a 0 1k\nv1 a 0 1\n.control\necho threads $num_threads\n.endc\n.end\n"
+    assert "threads 1" in ngspice.run(deck, tmp_path).splitlines()
