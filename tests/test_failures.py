@@ -93,5 +93,5 @@ def test_direct_law_met_on_the_last_step(monkeypatch):
 
 
 def test_ngspice_runs_on_one_thread(tmp_path):
-    deck = "* thread count\nr1 a 0 1k\nv1 a 0 1\n.control\necho threads $num_threads\n.endc\n.end\n"
+    deck = "* thread count\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho threads $num_threads\n.endc\n.end\n"
     assert "threads 1" in ngspice.run(deck, tmp_path).splitlines()
