@@ -251,7 +251,7 @@ calculations on the cell as it then stood (w = 4.05 um, one finger).
        sizes the switch for at most -92 dBc and -90 dB at every corner, the
        switch term alone included. The switch grew from 4.05 um to 7.1 um.
      - ``tests/test_mixer.py``: the two-tone estimate against a two-tone
-       transient of the schematic cell at three corners (within 2.3 dB), and
+       transient of the schematic cell at three corners (within 0.8 dB), and
        on a known cubic against the hand figure.
    * - M3
      - The rule that the switch term alone meets the bound was untested,
@@ -273,8 +273,13 @@ calculations on the cell as it then stood (w = 4.05 um, one finger).
      - Extracted and schematic HD3 differed by 3.3 dB at tt while the notes
        named only the 0.2 dB at ss_hot.
      - medium
-     - See the mixer notes (*Extracted against schematic*).
-     - ``tests/test_mixer_studies.py``.
+     - Runs of both netlists with each difference applied alone showed the
+       simulator's error at the bench's reltol of 1e-5, up to 3.6 dB at tt
+       for any change. At 1e-6 schematic and extraction agree within 0.1 dB
+       at every corner, so the bench runs at 1e-6.
+     - ``tests/test_mixer_studies.py``: the bench's tolerance against one ten
+       times tighter, and the extracted resistor order, at every corner (both
+       listed misses at ff_cold near -121 dB).
    * - M6
      - ``jolif build`` took 47 s on 8 cores for the mixer alone, because the
        width search swept the switch again at every step and corner.
@@ -288,8 +293,12 @@ calculations on the cell as it then stood (w = 4.05 um, one finger).
      - A switch drawn without its guard ring passed sign-off, and the layout
        tests caught it only on synthetic sizes.
      - low
-     - The guard-ring check of the opamp issue runs on the built GDS.
-     - Not built yet, pending under ``plan:check:guard_rings``.
+     - ``jolif/guard_rings.py`` finds every MOS device of the built GDS and
+       asks for a closed tap ring of its type around it, and CI runs it on the
+       built mixer with one ring per switch.
+     - ``tests/test_guard_rings.py``: drawn cases with a gap, a nick, the
+       wrong tap type, no ring and a shared ring fail; the mixer with one
+       ring removed or cut fails at that switch.
    * - M8
      - The LO-edge term and the noise share at hot corners were known only
        from unkept runs and a hand estimate.

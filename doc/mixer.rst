@@ -71,7 +71,7 @@ For IM3 the same loop is solved with two tones of -6 dBFS each on bins 9 and 10 
 Bench mixer_hd3
 ---------------
 
-The bench holds the cell with an ideal virtual ground at ``vcm`` on both outputs and an ideal LO that swings to ``{vdd}`` with 20 ps edges and a 20 ps gap, its transitions 3Ts/4 after the clock edges. The IF tone is the declared full scale, on the LO frequency plus bin 4 of a 1024-clock record (100 kHz), after 16 clocks of start-up. The post script integrates the differential output current over each clock period, as the first integrator does, and reads HD3 from a coherent Hann-windowed spectrum of the 1024 charges.
+The bench holds the cell with an ideal virtual ground at ``vcm`` on both outputs and an ideal LO that swings to ``{vdd}`` with 20 ps edges and a 20 ps gap, its transitions 3Ts/4 after the clock edges. It runs at a reltol of 1e-6, because at 1e-5 the figure moved by up to 3.6 dB at tt with any small change of the netlist (see *Extracted against schematic*). The IF tone is the declared full scale, on the LO frequency plus bin 4 of a 1024-clock record (100 kHz), after 16 clocks of start-up. The post script integrates the differential output current over each clock period, as the first integrator does, and reads HD3 from a coherent Hann-windowed spectrum of the 1024 charges.
 
 Before it prints HD3, the post script checks that the tone arrived. The deck carries the declared full scale ``vfs`` and the series resistance per side that the sizing aims at, ``rseries`` (the 23.6 kohm noise bound, which no fault patch of the sizing changes). The tone's charge per clock must lie within 3 dB of (2/pi) vfs / rseries times the clock period and the integrate-and-dump gain at the tone. In the run folders of ``signoff run signoff/ifsdm.toml``, read again with ``measure.run_levels``, the extracted cell's tone lies 0.00 dB, -1.31 dB and +1.45 dB from that level at tt, ss_hot and ff_cold, because the resistors move with the corner. ``tests/test_benches.py`` reads the committed deck and checks the LO timing: both phases at 2/fclk, half an LO period apart, never overlapping, each transition's middle 3Ts/4 after a clock edge within 1 ps, and the high level at ``{vdd}``.
 
@@ -84,14 +84,14 @@ The ideal LO keeps the bench on the cell's own static distortion. Real edges and
      - 0.1 ns edges, 0.2 ns gap (dB)
      - Ideal LO (dB)
    * - tt
-     - -104.7
-     - -126.8
+     - -105.2
+     - -120.3
    * - ss_hot
-     - -105.3
-     - -104.2
+     - -105.1
+     - -104.9
    * - ff_cold
-     - -100.3
-     - -110.3
+     - -99.7
+     - -124.7
 
 At tt and ff_cold the edge term stands well above the cell's static term. At ss_hot it does not stand 3 dB above it, so that case is a listed miss (``miss:test:lo_edge_term_at_ss_hot``). The term belongs to the LO driver, which must bound it, and it stays on the pending list under ``plan:cell:lo_driver``.
 
@@ -140,7 +140,7 @@ Estimates at the declared full scale from ``make build`` (``build/mixer/sizing.j
      - -109.6 / -107.2 / -121.1
      - -101.5 / -100.1 / -119.7
 
-The estimates against transients of the schematic cell (``tests/test_mixer.py``, ``build/mixer/estimate_vs_transient.json``) and the extracted cell in the ``mixer_hd3`` bench (``signoff run signoff/ifsdm.toml``):
+The estimates against transients of the schematic cell (``tests/test_mixer.py``, ``build/mixer/estimate_vs_transient.json``) and the extracted cell in the ``mixer_hd3`` bench (``signoff run signoff/ifsdm.toml``), all at the bench's reltol of 1e-6:
 
 .. list-table::
    :header-rows: 1
@@ -153,26 +153,82 @@ The estimates against transients of the schematic cell (``tests/test_mixer.py``,
      - IM3 schematic
    * - tt
      - -120.7
-     - -126.8
-     - -122.1
+     - -120.3
+     - -122.4
      - -109.0
-     - -108.9
+     - -108.4
    * - ss_hot
      - -105.2
-     - -104.2
      - -104.9
+     - -104.1
      - -96.5
      - -96.3
    * - ff_cold
      - -121.1
-     - -110.3
-     - -116.6
+     - -124.7
+     - -126.9
      - -119.7
-     - -117.5
+     - -119.0
 
-The limit is -80 dB, and sign-off also holds the extracted figure to the sizing bound plus the estimate's 3 dB agreement, -87 dB, as a goal. The IM3 estimate agrees with the two-tone transient within 2.3 dB at every corner, with both tones within 0.01 dB of the level that the series resistance predicts. At ss_hot, the worst corner, the HD3 estimate agrees within 1.1 dB. At tt and ff_cold the cell's estimate lies near -120 dB, where the switch and resistor terms of opposite sign nearly cancel, and the transient differs by 6.2 dB and 10.9 dB. Those two cases miss their 3 dB and are listed (``miss:test:estimate_against_transient_tt`` and ``miss:test:estimate_against_transient_ff_cold``). The same test runs the switch term alone at ff_cold, with plain resistors of the kit's value in place of the poly bodies, and reads -105.3 dB against an estimate of -109.6 dB, also a listed miss (``miss:test:estimate_against_transient_ff_cold_switch``). Below about -105 dB, terms that the static estimate leaves out, such as the charge moved at the LO edges, are of the same order as the static terms.
+The limit is -80 dB, and sign-off also holds the extracted figure to the sizing bound plus the estimate's 3 dB agreement, -87 dB, as a goal. The IM3 estimate agrees with the two-tone transient within 0.8 dB at every corner, with both tones within 0.01 dB of the level that the series resistance predicts. The HD3 estimate agrees within 0.4 dB at tt and ss_hot. The switch term alone at ff_cold, run with plain resistors of the kit's value in place of the poly bodies, reads -110.0 dB against an estimate of -109.6 dB. The whole cell at ff_cold misses its 3 dB (-124.7 dB against -121.1 dB) and is listed (``miss:test:estimate_against_transient_ff_cold``). There the switch and resistor terms of opposite sign nearly cancel near -121 dB, and the transient itself is not settled: at reltol 1e-7 it reads -121.6 dB.
 
-The fault ``mixer_quarter_width`` writes the switches at 1.775 um. In the same sign-off run the extracted cell then reads -87.0 dB to -76.1 dB over the three corners and fails the row at ss_hot.
+The fault ``mixer_quarter_width`` writes the switches at 1.775 um. In the same sign-off run the extracted cell then reads -86.9 dB to -76.1 dB over the three corners and fails the row at ss_hot.
+
+Extracted against schematic
+---------------------------
+
+With the bench at a reltol of 1e-5, the extracted cell of the 4.05 um design read 3.3 dB worse than the schematic at tt (-97.1 dB against -100.4 dB), while the two agreed within 0.2 dB at ss_hot. Runs of the same deck on variants of both netlists (the resistor ends reversed, the switches' drain and source exchanged, the extracted junction areas and wiring capacitances added to the schematic or taken from the extraction) moved the figure at tt by up to 3.6 dB whichever change was made, and by 0.6 dB at ss_hot. At a reltol of 1e-6 the schematic and the extracted cell read -98.3 dB and -98.2 dB at tt, -91.0 dB at ss_hot and -104.1 dB and -104.0 dB at ff_cold, within 0.1 dB, and each single change moved the figure by at most 0.3 dB. The difference was therefore the simulator's error at the bench's tolerance, not the layout, and the bench now runs at 1e-6. Those runs were made with scripts that are not kept. ``tests/test_mixer_studies.py`` keeps the deciding comparison on the present cell: the bench's tolerance against one ten times tighter, and the resistor orientation that the extraction reports against the schematic's, at the tighter tolerance (``build/mixer/orientation.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reltol 1e-6 (dB)
+     - reltol 1e-7 (dB)
+     - xrp reversed, 1e-7 (dB)
+   * - tt
+     - -120.3
+     - -119.9
+     - -120.2
+   * - ss_hot
+     - -104.9
+     - -104.9
+     - -104.9
+   * - ff_cold
+     - -124.7
+     - -121.6
+     - -120.9
+
+Near -121 dB at ff_cold neither tolerance settles within 0.5 dB, so both comparisons miss there and are listed (``miss:test:mixer_hd3_bench_reltol`` and ``miss:test:mixer_resistor_orientation_ff_cold``). At tt and ss_hot the bench's figure lies within 0.4 dB of the tighter run, and the reversed resistor within 0.3 dB of the drawn one.
+
+Magic names the ends of a bent resistor by the position of its heads. With one bend and both heads down, the right head comes first, so the mirrored pair of the mixer extracts in opposite orders (``X2 ap inp`` against ``xrp inp ap``). The kit's model is not symmetric in its ends, but at the bench's accuracy the order moves HD3 by less than 0.3 dB wherever the figure is settled.
+
+The schematic switches carry the extracted drain and source areas (``nfet_junctions``), so the schematic and the extracted netlist differ only in wiring capacitance and the resistor order.
+
+Noise
+-----
+
+The input resistance is sized for the noise share at 27 C. The hand figure 8kT/R of the two sides, with R = R0 + Ron at each corner, gives the in-band noise against the DAC-equivalent amplitude (``tests/test_mixer_studies.py::test_noise_against_hand``, ``build/mixer/noise.json``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R0 + Ron (kohm)
+     - In band (dB)
+   * - tt
+     - 23.60
+     - -95.00
+   * - ss_hot
+     - 27.41
+     - -93.12
+   * - ff_cold
+     - 19.96
+     - -96.82
+
+At ss_hot the input pair lies 1.9 dB above its -95 dB share, because R is 16 % higher and the temperature 33 % higher than at 27 C. The loop synthesis takes the worst corner.
+
+A ``.noise`` run of the cell cannot check this figure with the kit's models. The cell is held static with ``lop`` at the corner supply, so no current flows in the switches and 8kT/R is exact. With plain resistors of R0 and Ron the run matches the hand figure to 1e-5. With the kit's ``res_xhigh_po`` it reads 0.3 % to 3.3 % of it, because ngspice turns the resistor's body into a noiseless behavioural source, and only the two heads of each resistor make noise. With the kit's on-switch, the switch's share reads 0.2, 0.7 and -2.6 times 4kT/Ron at tt, ss_hot and ff_cold, and the whole cell's density is negative at ff_cold. These cases stay in the test as listed misses (``miss:test:mixer_noise_*``). The transient benches of the modulator must therefore take the resistors' noise from 8kT/R, not from ``.noise`` of the kit's devices.
 
 Build time
 ----------

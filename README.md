@@ -1,6 +1,6 @@
 # JOLIF
 
-JOLIF turns a receiver ADC specification into sized, netlisted and drawn SKY130 circuits for a single-bit, third-order, continuous-time sigma-delta modulator with a passive MOS mixer at its input, the IF-to-baseband topology of *Continuous-Time Sigma-Delta Modulation for A/D Conversion in Radio Receivers* (chapter 4). It is proved by one block, `ifsdm`, described by `designs/ifsdm.toml`. Today the tool sizes, netlists and draws the mixer cell `ifsdm_mixer` and writes its bench.
+JOLIF turns a receiver ADC specification into sized, netlisted and drawn SKY130 circuits for a single-bit, third-order, continuous-time sigma-delta modulator with a passive MOS mixer at its input, the IF-to-baseband topology of *Continuous-Time Sigma-Delta Modulation for A/D Conversion in Radio Receivers* (chapter 4). It is proved by one block, `ifsdm`, described by `designs/ifsdm.toml`. Today the tool sweeps the gm/ID tables of the 5 V devices at every corner, sizes, netlists and draws the mixer cell `ifsdm_mixer` and writes its bench.
 
 ## Use
 
@@ -11,7 +11,7 @@ make build    # sizes, netlists and draws designs/ifsdm.toml into build/
 make test     # runs the test suite
 ```
 
-Both install the Python packages of `requirements.txt` first. `make signoff` builds and then runs `signoff run signoff/ifsdm.toml`. `.ci/run` is the CI entry point: it runs `make test`, builds, runs the sign-off and prints `signoff/pending`.
+Both install the Python packages of `requirements.txt` first. `make signoff` builds and then runs `signoff run signoff/ifsdm.toml`. `.ci/run` is the CI entry point: it runs `make test`, builds, checks the guard rings of the built cells (`python -m jolif.guard_rings`), runs the sign-off and prints `signoff/pending`.
 
 ## Tools
 
