@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from jolif import gmid, kit, mixer, netlist, ngspice, rules, spec
+from jolif import gmid, kit, mixer, netlist, ngspice, rules, sizing, spec
 from jolif.layout import mixer as mixer_layout
 from jolif.layout.primitives import LayoutError
 
@@ -19,11 +19,16 @@ def build(design: Path, out: Path) -> None:
     # every size is computed before the first netlist or layout is written
     sizes = mixer.size(inputs)
     mixer.check(sizes)
+    opamp = sizing.size(inputs, sizes, out)
+    sizing.check(opamp)
     cell = netlist.mixer_cell(sizes)
+    opamp_cell = netlist.opamp1_cell(opamp)
     bench = netlist.hd3_bench(inputs, sizes["vcm"], sizes["noise_resistance"])
 
     netlist.write(out / "mixer" / "sizing.json", json.dumps(sizes, indent=2) + "\n")
     netlist.write(out / "spice" / "ifsdm_mixer.spice", cell)
+    netlist.write(out / "opamp1" / "sizing.json", json.dumps(opamp, indent=2) + "\n")
+    netlist.write(out / "spice" / "ifsdm_opamp1.spice", opamp_cell)
     netlist.write(out / "benches" / "mixer_hd3.sp", bench)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     mixer_layout.draw_mixer(sizes, str(out / "gds" / "ifsdm_mixer.gds"))
@@ -40,7 +45,7 @@ def main(argv=None) -> int:
 
     try:
         build(args.design, args.out)
-    except (spec.SpecError, gmid.GmidError, mixer.MixerError, rules.RuleError, LayoutError, kit.KitError,
+    except (spec.SpecError, gmid.GmidError, mixer.MixerError, sizing.SizingError, rules.RuleError, LayoutError, kit.KitError,
             ngspice.SimulationError) as error:
         print(f"jolif: {error}", file=sys.stderr)
         return 2

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from jolif import kit
+from jolif import kit, sizing
 from jolif.layout.primitives import nfet_junctions
 
 TEMPLATES = kit.ROOT / "templates"
@@ -38,6 +38,10 @@ def mixer_cell(sizes: dict) -> str:
         sw={"w": number(switch["w"]), "l": number(switch["l"]), "nf": switch["nf"], **junctions},
         res={"wtag": resistor["tag"], "l": number(resistor["l"])},
     )
+
+
+def opamp1_cell(sizes: dict) -> str:
+    return environment().get_template("ifsdm_opamp1.spice.j2").render(devices=sizing.netlist_devices(sizes))
 
 
 def lo_drive(spec, edge: float = LO_EDGE, gap: float = LO_GAP) -> dict:

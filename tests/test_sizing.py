@@ -1,0 +1,68 @@
+import copy
+import json
+import math
+
+import pytest
+
+from jolif import kit, mixer, rules, sizing, spec
+
+DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
+
+
+def fake_mixer(resistances):
+    return {"estimates": [{"corner": name, "r0": value - 500.0, "ron": 500.0} for name, value in resistances.items()]}
+
+
+def test_peak_current_against_hand():
+    # DAC pulse: (2/pi)(1.5625 V / 2) / 25 kohm / 0.5 = 39.79 uA; input peak 0.625 V / 25 kohm = 25 uA;
+    # next stage 0.56 V / 100 kohm = 5.6 uA
+    found = sizing.peak_current(kit.corner("tt"), fake_mixer({"tt": 25e3}), 1.25)
+    assert found == pytest.approx(39.789e-6 + 25e-6 + 5.6e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
+def test_peak_current_takes_the_lowest_resistance(order):
+    resistances = {"tt": 23.6e3, "ss_hot": 27.4e3, "ff_cold": 19.9e3}
+    corners = [kit.corner(name) for name in order]
+    found = sizing.worst_peak(corners, fake_mixer(resistances), 1.25)
+    assert found == sizing.peak_current(kit.corner("ff_cold"), fake_mixer(resistances), 1.25)
+
+
+def test_noise_gm_against_hand():
+    # signal (2/pi 1.5625)^2 / 2 = 0.4947 V^2; the share 10^-9.4 over 4 x 200 kHz gives 2.462e-16 V^2/Hz;
+    # 2 x 4kT (2/3)(1 + 8/14) at 125 C over that is 1.87e-4 S
+    assert sizing.noise_gm(1.25, 200e3, 125.0) == pytest.approx(1.8713e-4, rel=1e-3)
+
+
+@pytest.fixture(scope="module")
+def sized():
+    inputs = spec.load(DESIGN)
+    return sizing.size(inputs, mixer.size(inputs))
+
+
+def test_sizes_on_the_grid_and_the_kit_rules(sized):
+    sizing.check(sized)
+    for name, size in sized["devices"].items():
+        finger = size["w"] / size["nf"]
+        assert abs(finger * 200 - round(finger * 200)) < 1e-6, name
+        assert finger <= sizing.FINGER_W_MAX_UM + 1e-9, name
+
+
+def test_output_branches_carry_the_peak_with_headroom(sized):
+    assert sized["output_bias"] * (1 - sizing.HEADROOM) == pytest.approx(sized["peak_current"], rel=1e-9)
+
+
+def test_pair_meets_its_noise_gm_at_every_corner(sized):
+    assert sized["pair_gm_least"] >= sized["pair_gm_noise"] * (1 - 1e-3)
+
+
+def test_undersized_device_is_refused(sized):
+    changed = copy.deepcopy(sized)
+    changed["devices"]["xmz1"]["w"] = 0.415
+    with pytest.raises(rules.RuleError):
+        sizing.check(changed)
+
+
+def test_every_device_is_netlisted(sized):
+    names = [item["name"] for item in sizing.netlist_devices(sized)]
+    assert sorted(names) == sorted([item.name for item in sizing.DEVICES + sizing.NULLING] + ["xcc1", "xcc2"])
