@@ -21,8 +21,10 @@ SWING_USED = 0.7
 # each output branch keeps this share of its bias at the peak output current
 HEADROOM = 0.3
 
-# opamp 1 noise, in band against the DAC-equivalent amplitude
+# opamp 1 noise, in band against the DAC-equivalent amplitude; the pair's gm is set for half of
+# it in thermal noise, leaving the other half to the flicker noise of the thick-oxide devices
 OPAMP_NOISE_DB = -94.0
+THERMAL_SHARE_DB = OPAMP_NOISE_DB - 10 * math.log10(2)
 
 # the loop runs at fs, so the opamp's unity-gain frequency under its real load must be a few
 # times fs; the Miller capacitor is set for this at the corner with the least input gm
@@ -45,11 +47,11 @@ IBIAS_A = 10e-6
 # and density, so their currents follow the reference at every corner
 ROLES = {
     "pair": {"device": gmid.PFET, "gm_id": 14.0, "l": 2.0},
-    "load": {"device": gmid.NFET, "gm_id": 8.0, "l": 2.0},
+    "load": {"device": gmid.NFET, "gm_id": 4.0, "l": 4.0},
     "driver": {"device": gmid.NFET, "gm_id": 8.0, "l": 1.0},
     "mirror": {"device": gmid.PFET, "gm_id": 8.0, "l": 1.0},
     "sense": {"device": gmid.PFET, "gm_id": 10.0, "l": 1.0},
-    "sense_load": {"device": gmid.NFET, "gm_id": 8.0, "l": 2.0},
+    "sense_load": {"device": gmid.NFET, "gm_id": 4.0, "l": 4.0},
     "nulling": {"device": gmid.NFET, "l": 0.5},
 }
 
@@ -145,7 +147,7 @@ def noise_gm(full_scale: float, bandwidth: float, temperature_c: float) -> float
 
     # the opamp's differential noise reaches the virtual grounds through Rin in parallel with
     # Rdac, twice the input resistance's current gain, so it counts four times in power
-    allowed = signal * 10 ** (OPAMP_NOISE_DB / 10) / (4 * bandwidth)
+    allowed = signal * 10 ** (THERMAL_SHARE_DB / 10) / (4 * bandwidth)
     ratio = ROLES["load"]["gm_id"] / ROLES["pair"]["gm_id"]
     kelvin = temperature_c + 273.15
     return 2 * 4 * BOLTZMANN * kelvin * GAMMA * (1 + ratio) / allowed

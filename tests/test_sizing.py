@@ -29,9 +29,9 @@ def test_peak_current_takes_the_lowest_resistance(order):
 
 
 def test_noise_gm_against_hand():
-    # signal (2/pi 1.5625)^2 / 2 = 0.4947 V^2; the share 10^-9.4 over 4 x 200 kHz gives 2.462e-16 V^2/Hz;
-    # 2 x 4kT (2/3)(1 + 8/14) at 125 C over that is 1.87e-4 S
-    assert sizing.noise_gm(1.25, 200e3, 125.0) == pytest.approx(1.8713e-4, rel=1e-3)
+    # signal (2/pi 1.5625)^2 / 2 = 0.4947 V^2; half the share, 10^-9.4 / 2 over 4 x 200 kHz, gives
+    # 1.231e-16 V^2/Hz; 2 x 4kT (2/3)(1 + 4/14) at 125 C over that is 3.0620e-4 S
+    assert sizing.noise_gm(1.25, 200e3, 125.0) == pytest.approx(3.0620e-4, rel=1e-3)
 
 
 @pytest.fixture(scope="module")
