@@ -214,3 +214,15 @@ def in_band_db(frequency: np.ndarray, density: np.ndarray, full_scale: float) ->
     """In-band noise against the DAC-equivalent amplitude, referred through Rin in parallel with Rdac."""
     signal = (2 / math.pi * full_scale / sizing.mixer.K_PROVISIONAL) ** 2 / 2
     return float(10 * np.log10(4 * np.trapezoid(density ** 2, frequency) / signal))
+
+
+def power(cell: str, corner: kit.Corner, sizes: dict, resistance: float, folder: Path) -> float:
+    """Power drawn from vdd at the operating point, in W, the bias reference included."""
+    where = Path(folder) / f"{corner.name}_op"
+    output = ngspice.run(integrator_deck(cell, corner, sizes, resistance,
+                                         "vxp fp outp 0\nvxn fn outn 0\n.control\nop\nprint i(vdd)\n.endc"),
+                         where, name="run")
+    found = [line for line in output.splitlines() if line.strip().startswith("i(vdd) =")]
+    if len(found) != 1:
+        raise OpampError(f"{where}: the supply current is not printed once")
+    return -float(found[0].split("=")[1]) * corner.vdd

@@ -18,6 +18,9 @@ MARGIN_DEG = 15.0
 NOISE_DB = 1.0
 NOISE_CHECK_HZ = 200e3
 
+# opamp 1's share of the power budget at 3.3 V, scaled with the corner's supply
+POWER_SHARE_MW = 1.25
+
 
 # loop-gain arithmetic
 
@@ -125,6 +128,7 @@ def checked(tmp_path_factory):
             "measured": measured.__dict__, "predicted": predicted.__dict__,
             "noise_nv": density[-1] * 1e9, "noise_estimate_nv": opamp1.thermal_estimate(sizes, corner) * 1e9,
             "in_band_db": opamp1.in_band_db(frequency, density, inputs.full_scale_v),
+            "power_mw": opamp1.power(cell, corner, sizes, resistance, folder) * 1e3,
         }
     path = kit.ROOT / "build" / "opamp1" / "checks.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -159,3 +163,14 @@ def test_phase_margin_against_the_tool(checked, name):
 def test_noise_against_the_tool(checked, name):
     figures = checked[name]
     assert abs(20 * math.log10(figures["noise_nv"] / figures["noise_estimate_nv"])) <= NOISE_DB, figures
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_power_within_its_share(checked, name):
+    assert checked[name]["power_mw"] <= POWER_SHARE_MW * kit.corner(name).vdd / 3.3, checked[name]
+
+
+def test_power_not_printed(monkeypatch, tmp_path):
+    monkeypatch.setattr(opamp1.ngspice, "run", lambda deck, folder, name: "no current here\n")
+    with pytest.raises(opamp1.OpampError, match="not printed"):
+        opamp1.power("", kit.corner("tt"), {}, 23.6e3, tmp_path)

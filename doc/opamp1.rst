@@ -1,0 +1,140 @@
+First integrator's opamp ifsdm_opamp1
+=====================================
+
+Opamp 1 holds the virtual ground of the first integrator, where the mixer's commutated input current and the DAC's return-to-zero pulses meet. It is a fully differential two-stage Miller opamp on the 5 V devices. A PMOS input pair drives NMOS loads, and NMOS common-source outputs run against PMOS current sources. Each Miller capacitor meets its first-stage node through an NMOS in triode (gate at ``vdd``), whose on-resistance moves the capacitor's right-half-plane zero into the left half plane. A common-mode loop of two PMOS pairs compares each output with ``vcm`` and sets the first-stage loads, so the outputs sit at ``vcm`` with no resistor in the loop. The input pair has its bodies at its tail, in wells of their own. All bias currents are mirrored from the current that the testbench sinks at ``ibias``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - input
+     - virtual-ground nodes, common mode at ``vcm``
+   * - ``outp``, ``outn``
+     - output
+     - integrator outputs, common mode at ``vcm``, at most 0.8 V from it on each side
+   * - ``vcm``
+     - input
+     - common-mode reference of the outputs
+   * - ``ibias``
+     - input
+     - 10 uA sunk by the testbench
+   * - ``vdd``, ``vss``
+     - supply
+     - analog supply and ground
+
+Sizing
+------
+
+``jolif/sizing.py`` sizes the opamp from the gm/ID tables (see *gm/ID tables*). Each device role has an inversion level and a length, and its width follows from the current and the current density that the tables give at tt. The device keeps that density at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Devices
+     - gm/ID (1/V)
+     - L (um)
+   * - input pair
+     - xm1, xm2
+     - 14
+     - 2
+   * - first-stage loads and their mirror
+     - xm3, xm4, xm15
+     - 4
+     - 4
+   * - output drivers
+     - xm5, xm6
+     - 8
+     - 1
+   * - PMOS mirrors (bias, tail, output sources, common-mode tails)
+     - xmb, xm0, xm7 to xm10
+     - 8
+     - 1
+   * - common-mode pairs
+     - xm11 to xm14
+     - 10
+     - 1
+
+The rules are these:
+
+* The pair's gm is set so that its thermal noise, with that of the loads, takes half of the opamp's -94 dB noise share at the hottest corner, because the flicker noise of the thick-oxide devices takes much of the other half. The opamp's differential noise reaches the virtual grounds through the input and DAC resistors in parallel, so it counts four times in power against the input resistors' current gain. The pair is then made wide enough that its gm meets this figure at the corner where its gm per width is least.
+* The loads run at a low gm/ID and the longest tabulated length, because their flicker noise, referred to the input by the ratio of their gm to the pair's, dominated the first design's noise.
+* Each output branch is biased at the peak current that one output must deliver, divided by 0.7, so that 30 % of the bias is left at the peak. The peak is the DAC pulse current, the input current at a 0 dBFS peak and the next stage's current at 70 % of the 0.8 V swing, at the corner with the lowest input resistance.
+* The Miller capacitor sets the unity-gain frequency of the opamp's first stage to 2.5 fs at the corner with the least pair gm. The nulling device's on-resistance at tt is (1 + CL/Cc)/gm of the driver.
+
+Until the loop synthesis sizes the DAC and the second integrator, the sizing assumes DAC resistors equal to the input resistors, a 50 % return-to-zero pulse, a second-integrator input resistance of four times the first's, an integration capacitor of 3 pF and 1 pF of further load on each output. The sizing output says so (``provisional``).
+
+Sizes from ``make build`` (``build/opamp1/sizing.json``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L / fingers (um)
+   * - xm1, xm2
+     - 240.25 / 2 / 25
+   * - xm3, xm4
+     - 9.25 / 4 / 1
+   * - xm5, xm6
+     - 38.82 / 1 / 4
+   * - xm7, xm8
+     - 93.35 / 1 / 10
+   * - xm0
+     - 38.2 / 1 / 4
+   * - xmb, xm9, xm10
+     - 7.41 / 1 / 1
+   * - xm11 to xm14
+     - 5.87 / 1 / 1
+   * - xm15
+     - 3.59 / 4 / 1
+   * - xmz1, xmz2
+     - 1.485 / 0.5 / 1
+   * - xcc1, xcc2
+     - MiM, 19.51 um by 19.51 um, 0.76 pF
+
+The first stage carries 25.8 uA per side and each output branch 125.9 uA, for a peak output current of 88.2 uA at ff_cold.
+
+Checks
+------
+
+``tests/test_opamp1.py`` places the schematic opamp in its integrator at each corner: the input and DAC resistors in parallel (R0 + Ron of the mixer at that corner, halved) from each input to ``vcm``, the integration capacitor from each output to the opposite input, and the next stage's resistance and 1 pF on each output. The loop gain is measured by voltage and current injection at the break between each output and its capacitor, and combined as T = (Tv Ti - 1)/(Tv + Ti + 2). The tool's figures come from the tables at each corner: the two-stage gain under the output load, the frequency at which gm1/(2 pi f Cc), the output pole, the nulling zero and the capacitive feedback factor give a loop gain of one, and the phase there. The input-referred noise is measured by ``.noise`` with the resistors noiseless, and the power is the supply current at the operating point times the corner's supply. The figures are written to ``build/opamp1/checks.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain, measured / tool (dB)
+     - Unity-gain frequency, measured / tool (MHz)
+     - Phase margin, measured / tool (degrees)
+     - Noise at 200 kHz, measured / thermal estimate (nV/sqrt(Hz))
+     - In-band noise (dB)
+     - Power (mW)
+   * - tt
+     - 77.6 / 76.9
+     - 46.3 / 51.9
+     - 65.5 / 77.3
+     - 12.1 / 8.9
+     - -94.6
+     - 1.07
+   * - ss_hot
+     - 74.9 / 74.4
+     - 39.4 / 47.9
+     - 77.6 / 88.9
+     - 14.0 / 11.0
+     - -93.7
+     - 0.98
+   * - ff_cold
+     - 76.4 / 75.2
+     - 58.2 / 59.4
+     - 56.6 / 71.7
+     - 10.7 / 7.3
+     - -95.3
+     - 1.17
+
+The gain agrees within 3 dB and the unity-gain frequency within 30 % at every corner. The phase margin agrees within 15 degrees at tt and ss_hot and misses by 15.1 degrees at ff_cold, a listed miss (``miss:test:opamp1_margin_ff_cold``), because the estimate leaves out the junction capacitance of the output devices. The noise at 200 kHz lies 2.1 dB to 3.3 dB above the thermal estimate, because the estimate leaves out flicker noise and the model's excess thermal noise, so that check is a listed miss at every corner (``miss:test:opamp1_noise_against_estimate``). Integrated from 12.5 kHz (the lowest bin of a 2048-clock record) to 200 kHz, the opamp's noise reaches -93.7 dB at ss_hot against its -94 dB share, 0.3 dB over. The power lies within the 1.25 mW share at every corner.
