@@ -414,3 +414,34 @@ def nfet_junctions(w, nf):
 def pfet_junctions(w, nf):
     """Drain and source diffusion of draw_pfet_g5v0d10v5, whose strips are drawn as the nfet's."""
     return nfet_junctions(w, nf)
+
+
+# MiM capacitor on met3 (nm)
+MIM_MIN_SIDE = 2000
+MIM_M3_ENCLOSURE = 140
+VIA3 = 200
+VIA3_SPACE = 200
+MIM_VIA3_ENCLOSURE = 140
+
+
+def mim_sizes(w, l):
+    width = to_nm(w, "w")
+    length = to_nm(l, "l")
+    for name, value, side in (("w", w, width), ("l", l, length)):
+        if side < MIM_MIN_SIDE:
+            raise LayoutError(f"{name}={value} um is below the 2 um side of the kit's cap_mim_m3_1")
+    return width, length
+
+
+def draw_mim_m3_1(layout, name, w, l):
+    """MiM capacitor with w along x and l along y; the top plate is met4 over capm, the bottom plate met3.
+
+    The 2 um least side is that of the kit's own device generator, above the 1 um capm.1 width.
+    """
+    width, length = mim_sizes(w, l)
+    cell = layout.create_cell(name)
+    top = put(cell, lay.CAPM, 0, 0, width, length)
+    bottom = put_around(cell, lay.MET3, top, MIM_M3_ENCLOSURE)
+    cuts(cell, lay.VIA3, top, VIA3, VIA3_SPACE, MIM_VIA3_ENCLOSURE, MIM_VIA3_ENCLOSURE)
+    plate = put(cell, lay.MET4, 0, 0, width, length)
+    return Device(cell, {"top": Pin(lay.MET4, plate), "bottom": Pin(lay.MET3, bottom)})
