@@ -409,6 +409,11 @@ def test_wiring_short_stops_and_same_net_passes():
     joined.check()
 
 
+def test_wiring_on_an_unchecked_layer_stops():
+    with pytest.raises(LayoutError, match="no wiring is checked on layer 67/20"):
+        wiring().put(lay.LI1, "xn", 0, 0, 1000, 400)
+
+
 def plate_wiring(net, box):
     checked = wiring()
     capm = db.Box(0, 0, 10000, 10000)

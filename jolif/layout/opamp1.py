@@ -222,11 +222,12 @@ class Wiring:
     plates: list = dataclass_field(default_factory=list)
 
     def put(self, layer, net, x0, y0, x1, y1):
-        box = put(self.cell, layer, x0, y0, x1, y1)
-        self.shapes.append((layer, net, box))
-        return box
+        self.note(layer, net, db.Box(x0, y0, x1, y1))
+        return put(self.cell, layer, x0, y0, x1, y1)
 
     def note(self, layer, net, box):
+        if layer not in SPACING:
+            raise LayoutError(f"no wiring is checked on layer {layer[0]}/{layer[1]}")
         self.shapes.append((layer, net, box))
 
     def via2(self, x, y):
