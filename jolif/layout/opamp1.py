@@ -213,6 +213,14 @@ def pin_x(pins, name, terminal):
     return next(box.center().x for device, held, net, box in pins if (device, held) == (name, terminal))
 
 
+def strip_spots(row, pins):
+    """Places on a row's body strip where a via stack and its mirror image keep clear of the risers crossing it."""
+    extent = row.extent
+    spots = range(snap(extent.left + PAD3 // 2) + SEARCH_STEP, extent.right - PAD3 // 2, SEARCH_STEP)
+    return [x for x in spots if all(abs(spot - box.center().x) >= box.width() // 2 + SPACING[lay.MET2] + PAD2 // 2
+                                    for spot in (x, -x) for device, terminal, net, box in pins)]
+
+
 @dataclass
 class Wiring:
     """Shapes of the top cell by net, checked against each other before the layout is written."""
@@ -369,11 +377,9 @@ class Opamp:
             return self.zp_x + JUMPER + MET4_SPACE <= x <= -(JUMPER + MET4_SPACE)
 
         self.jumpers = []
-        vss_gaps = [gap.center().x for gap in self.nmos.gaps if gap.center().x < 0]
-        vdd_gaps = [gap.center().x for gap in self.pmos.gaps if gap.center().x < 0]
         for net, preferred, nmos_end, pmos_end, candidates in (
-                ("vdd", pin_x(nmos_pins, "xmz1", "gate"), "track", "strip", vdd_gaps),
-                ("vss", pin_x(pmos_pins, "xm12", "drain"), "strip", "track", vss_gaps),
+                ("vdd", pin_x(nmos_pins, "xmz1", "gate"), "track", "strip", strip_spots(self.pmos, pmos_pins)),
+                ("vss", pin_x(pmos_pins, "xm12", "drain"), "strip", "track", strip_spots(self.nmos, nmos_pins)),
                 ("outp", pin_x(nmos_pins, "xm5", "drain"), "track", "track", None),
                 ("cms", pin_x(nmos_pins, "xm3", "gate"), "track", "track", None)):
             x = free_x(preferred, taken, allowed, candidates)
@@ -536,7 +542,7 @@ class Opamp:
             if extent.overlaps(band.enlarged(0, MIM_ROW_CLEAR)):
                 right.append(extent.left - MIM_ROW_CLEAR)
         for layer, net, box in self.wiring.shapes:
-            if layer == lay.MET3 and net not in ("outp", "outn") and box.overlaps(band.enlarged(0, MIM_CLEAR)):
+            if layer == lay.MET3 and box.overlaps(band.enlarged(0, MIM_CLEAR)):
                 right.append(box.left - MIM_CLEAR)
             if layer == lay.MET4 and box.overlaps(band.enlarged(0, MET4_SPACE)):
                 right.append(box.left - MET4_SPACE)
