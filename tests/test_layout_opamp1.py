@@ -6,7 +6,9 @@ import pytest
 
 from jolif.guard_rings import check
 from jolif.layout import layers as lay
-from jolif.layout.opamp1 import CELL, MIM_CLEAR, MOS, PORTS, RING_GAP, Wiring, draw_opamp1, free_x, pack, spans
+from jolif.layout.opamp1 import (
+    CELL, MIM_CLEAR, MOS, PORTS, RING_GAP, Row, Wiring, draw_opamp1, free_x, pack, spans, strip_spots,
+)
 from jolif.layout.primitives import LayoutError, draw_mim_m3_1
 
 # the sizing of the schematic ifsdm_opamp1 as drawn and signed off
@@ -474,3 +476,16 @@ def test_free_x_keeps_jumper_pitch():
     assert free_x(-650, [0], lambda x: True) == -700
     with pytest.raises(LayoutError, match="no room"):
         free_x(1000, [1000], lambda x: x == 1000)
+
+
+@pytest.mark.parametrize("centre, clear", [(-3040, True), (-3045, False)])
+def test_strip_spots_clear_risers_and_their_mirror_images(centre, clear):
+    row = Row(rings={"a": db.Box(-10000, 0, 10000, 5000)})
+    riser = db.Box(centre - 160, 5000, centre + 160, 5320)
+    spots = strip_spots(row, [("a", "drain", "xn", riser)])
+
+    # riser half width, met2 spacing and half the met2 pad: 160 + 140 + 185 nm
+    assert (-3525 in spots) == clear
+    assert (3525 in spots) == clear
+    assert all(abs(abs(x) - abs(centre)) >= 485 for x in spots)
+    assert spots and all(-9675 <= x <= 9675 for x in spots)

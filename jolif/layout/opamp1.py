@@ -190,7 +190,7 @@ def place_row(devices, left, centre, flip):
             row.rings[partner] = row.rings[name].transformed(mirror)
         edge = row.rings[name].left - RING_GAP
 
-    # gaps between neighbouring rings
+    # ring gaps for the implant fill
     rings = sorted(row.rings.values(), key=lambda box: box.left)
     for first, second in zip(rings, rings[1:]):
         if second.left - first.right == RING_GAP:
@@ -345,10 +345,10 @@ class Opamp:
     """Floorplan and wiring of the cell.
 
     The input pair lies along the bottom with its pins up into a met1 strip of tail. The nmos row above it
-    has its pins up, the pmos row at the top is flipped with its pins down, and the two share channel A,
-    where met2 risers end on met3 tracks of their own side. met4 jumpers join the two sides of channel A,
-    bring tail down the axis and xn and xp up from the input pair. The Miller capacitors stand left and
-    right of the nmos row, their outp track running into the bottom plate from the side.
+    has its pins up and the flipped pmos row at the top has its pins down, into a shared channel where met2
+    risers end on met3 tracks of their own side. met4 jumpers join the two sides of the channel, bring tail
+    down the axis and xn and xp up from the input pair. The Miller capacitors stand beside the nmos row, and
+    the outp track runs into the bottom plate from the side.
     """
 
     def __init__(self, layout, sizes):
