@@ -49,14 +49,14 @@ MIRROR_DEVICES = {"xm1": "xm2", "xm3": "xm4", "xm5": "xm6", "xm7": "xm8", "xm9":
 MIRROR_NETS = {"inp": "inn", "xn": "xp", "outp": "outn", "sensep": "sensen", "zp": "zn"}
 MIRROR_NETS.update({right: left for left, right in MIRROR_NETS.items()})
 
-# rows, left half from the outside in; the right half is its mirror image, where xmb's place stays empty
+# left half of each row from the outside in, mirrored on the right, where xmb's place stays empty
 PMOS_ROW = ("xm7", "xm9", "xm11", "xm12", "xmb")
 PMOS_CENTRE = "xm0"
 NMOS_ROW = ("xmz1", "xm5", "xm3")
 NMOS_CENTRE = "xm15"
 INPUT_ROW = ("xm1",)
 
-# met3 tracks on either side of channel A, by the left net of each pair, nearest the row first
+# met3 tracks on either side of the channel, by the left net of each pair, nearest the row first
 NMOS_TRACKS = ("outp", "xn", "zp", "cms", "vdd")
 PMOS_TRACKS = ("ibias", "vcm", "sensep", "outp", "cms", "vss", "tail")
 
@@ -399,15 +399,15 @@ class Opamp:
         nmos_side += [("zp", self.zp_x - ZP_VIA), ("zn", ZP_VIA - self.zp_x)]
         pmos_side.append(("tail", 0))
 
-        # A net splits into a left and a right segment on one side of the channel at most, so that its
-        # jumpers join the two.
+        # a net splits into a left and a right segment on one side of the channel at most, so that its
+        # jumpers join the two
         nmos_split = {net for net, x, nmos_end, pmos_end in self.jumpers if pmos_end == "strip"}
         pmos_split = {net for net, x, nmos_end, pmos_end in self.jumpers} - nmos_split
         self.nmos_segments = spans(nmos_side, nmos_split)
         self.pmos_segments = spans(pmos_side, pmos_split)
 
-        # The outp track runs on into the bottom plate, so it holds its level out to the cell edge, and the xn
-        # spine stops below the met4 strap of zp.
+        # the outp track runs on into the bottom plate, so it holds its level out to the cell edge, and the xn
+        # spine must stop below the met4 strap of zp
         reserved = {"outp": [(-FAR, self.nmos_segments["outp"][0][1])],
                     "outn": [(self.nmos_segments["outn"][0][0], FAR)]}
         self.nmos_levels, nmos_count = pack(NMOS_TRACKS, self.nmos_segments, {"zp": ("xn",)}, reserved)
@@ -533,8 +533,8 @@ class Opamp:
         if low > outp_bottom - MIM_TRACK_MARGIN:
             raise LayoutError("the Miller capacitor is too short to take the outp track on its side")
 
-        # Whatever stands beside the capacitor keeps clear of it: other met3 by capm.11 as Magic reads it, met4 by
-        # its spacing, and the rows by a margin, so that capm straddles no well, diffusion or met1.
+        # other met3 keeps capm.11 as Magic reads it (1.34 um from capm), met4 its spacing, and the rows a
+        # margin, so that capm straddles no well, diffusion or met1
         band = db.Box(-FAR, low, 0, low + capm.height())
         right = []
         for row in (self.pmos, self.nmos, self.pair):

@@ -434,7 +434,7 @@ def mim_sizes(w, l):
 
 
 def draw_mim_m3_1(layout, name, w, l):
-    """MiM capacitor with w along x and l along y; the top plate is met4 over capm, the bottom plate met3.
+    """MiM capacitor of w along x and l along y, as Magic extracts them, with its top plate on met4.
 
     The 2 um least side is that of the kit's own device generator, above the 1 um capm.1 width.
     """
