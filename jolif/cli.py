@@ -6,6 +6,7 @@ from pathlib import Path
 
 from jolif import gmid, kit, mixer, netlist, ngspice, rules, sizing, spec
 from jolif.layout import mixer as mixer_layout
+from jolif.layout import opamp1 as opamp1_layout
 from jolif.layout.primitives import LayoutError
 
 
@@ -32,6 +33,7 @@ def build(design: Path, out: Path) -> None:
     netlist.write(out / "benches" / "mixer_hd3.sp", bench)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     mixer_layout.draw_mixer(sizes, str(out / "gds" / "ifsdm_mixer.gds"))
+    opamp1_layout.draw_opamp1(opamp, str(out / "gds" / "ifsdm_opamp1.gds"))
 
 
 def main(argv=None) -> int:
