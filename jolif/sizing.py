@@ -123,8 +123,9 @@ def fingers(width: float) -> int:
     return max(1, math.ceil(width / FINGER_W_MAX_UM - 1e-9))
 
 
-def peak_current(corner: kit.Corner, sizes_mixer: dict, full_scale: float) -> float:
-    """Largest current one output of opamp 1 delivers: DAC pulse, input peak and next stage."""
+def peak_current(corner: kit.Corner, sizes_mixer: dict, full_scale: float, capacitance: float = 0.0) -> float:
+    """Largest current one output of opamp 1 delivers: DAC pulse and input peak into the integration
+    capacitor, the same slope on the output's other capacitance, and the next stage."""
     estimate = {item["corner"]: item for item in sizes_mixer["estimates"]}[corner.name]
     resistance = estimate["r0"] + estimate["ron"]
     dac_amplitude = full_scale / mixer.K_PROVISIONAL
@@ -133,11 +134,11 @@ def peak_current(corner: kit.Corner, sizes_mixer: dict, full_scale: float) -> fl
     dac = 2 / math.pi * (dac_amplitude / 2) / resistance / DAC_DUTY
     signal = (full_scale / 2) / resistance
     load = SWING_USED * SWING_V / (NEXT_STAGE_RATIO * resistance)
-    return dac + signal + load
+    return (dac + signal) * (1 + capacitance / INTEGRATOR_C_F) + load
 
 
-def worst_peak(corners, sizes_mixer: dict, full_scale: float) -> float:
-    return max(peak_current(item, sizes_mixer, full_scale) for item in corners)
+def worst_peak(corners, sizes_mixer: dict, full_scale: float, capacitance: float = 0.0) -> float:
+    return max(peak_current(item, sizes_mixer, full_scale, capacitance) for item in corners)
 
 
 def noise_gm(full_scale: float, bandwidth: float, temperature_c: float) -> float:
@@ -165,8 +166,6 @@ def width_for(role: str, current: float, vds: float, vsb: float = 0.0, out=None)
 
 def size(spec, sizes_mixer: dict, out=None) -> dict:
     corners = kit.corners()
-    peak = worst_peak(corners, sizes_mixer, spec.full_scale_v)
-    output = peak / (1 - HEADROOM)
     hottest = max(item.temp for item in corners)
     gm_pair = noise_gm(spec.full_scale_v, spec.bandwidth_hz, hottest)
 
@@ -176,6 +175,16 @@ def size(spec, sizes_mixer: dict, out=None) -> dict:
     least_gm = min(table("pair", item.name, out).lookup("gm", pair["l"], VDS_PAIR, 0.0, id_per_um=density)
                    for item in corners)
     first = snap(gm_pair / least_gm) * density
+
+    # Miller capacitor for the unity-gain frequency at the corner with the least pair gm
+    least = snap(gm_pair / least_gm) * least_gm
+    miller = least / (2 * math.pi * UNITY_GAIN_TIMES_FS * spec.sampling_rate_hz)
+    side = snap(math.sqrt(miller / MIM_F_PER_UM2))
+
+    # the output follows the integrator's slope, so its load and the Miller capacitor draw current too
+    capacitance = OUTPUT_LOAD_F + side * side * MIM_F_PER_UM2
+    peak = worst_peak(corners, sizes_mixer, spec.full_scale_v, capacitance)
+    output = peak / (1 - HEADROOM)
     sense = IBIAS_A
 
     currents = {
@@ -192,13 +201,6 @@ def size(spec, sizes_mixer: dict, out=None) -> dict:
         width = width_for(item.role, currents[item.name], vds[item.role], out=out)
         count = fingers(width)
         devices[item.name] = {"w": round(count * snap(width / count), 3), "l": ROLES[item.role]["l"], "nf": count}
-
-    # Miller capacitor for the unity-gain frequency at the corner with the least pair gm
-    density = currents["xm1"] / devices["xm1"]["w"]
-    least = min(table("pair", item.name, out).lookup("gm", ROLES["pair"]["l"], VDS_PAIR, 0.0, id_per_um=density)
-                for item in corners) * devices["xm1"]["w"]
-    miller = least / (2 * math.pi * UNITY_GAIN_TIMES_FS * spec.sampling_rate_hz)
-    side = snap(math.sqrt(miller / MIM_F_PER_UM2))
 
     # nulling resistance at (1 + CL / Cc) / gm of the driver, so the zero sits near the output pole;
     # the on-resistance scales as 1 / w from one swept switch

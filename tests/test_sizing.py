@@ -20,6 +20,12 @@ def test_peak_current_against_hand():
     assert found == pytest.approx(39.789e-6 + 25e-6 + 5.6e-6, rel=1e-4)
 
 
+def test_peak_current_with_the_output_capacitance():
+    # 1 pF and 0.5 pF beside the 3 pF integrator capacitor add half of the virtual-ground current
+    found = sizing.peak_current(kit.corner("tt"), fake_mixer({"tt": 25e3}), 1.25, 1.5e-12)
+    assert found == pytest.approx((39.789e-6 + 25e-6) * 1.5 + 5.6e-6, rel=1e-4)
+
+
 @pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
 def test_peak_current_takes_the_lowest_resistance(order):
     resistances = {"tt": 23.6e3, "ss_hot": 27.4e3, "ff_cold": 19.9e3}
