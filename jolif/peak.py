@@ -1,8 +1,8 @@
 import json
 import math
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -13,6 +13,8 @@ CLOCKS = 2048
 SKIP = 16
 TONE_BINS = netlist.IM3_BINS
 MAX_STEP = netlist.HD3_MAX_STEP
+# at 1024 clocks and tt, reltol 1e-5 moved the least-current ratios by under 1e-3 and the
+# IM3 by under 0.1 dB, for half again the run time
 RELTOL = 1e-4
 
 # ideal DAC switches and logic of the behavioural loop
@@ -102,6 +104,7 @@ def deck(spec, sizes_mixer: dict, sizes_opamp: dict, corner: kit.Corner, clocks:
 # readers
 
 VECTORS = ["time", "v(outp)", "v(outn)", "v(q)", "imix", "idac", "icap", "i(voutp)", "i(voutn)"]
+
 
 def least_ratio(current, bias: float) -> float:
     current = np.asarray(current, dtype=float)
@@ -230,6 +233,7 @@ def read(folder) -> dict:
         "output_current_a": output_current,
         "swing_v": swing,
         "dac_response_c": [float(value) for value in response],
+        "dac_mean_c": float(np.mean(charges["idac"] * signs)),
         "ones_density": float(np.mean(signs > 0)),
         "im3_dbc": {"loop": measure.im3_dbc(output_power, first, second),
                     "mixer": measure.im3_dbc(mixer_power, first, second)},
@@ -241,9 +245,9 @@ def read(folder) -> dict:
 def run(spec, sizes_mixer: dict, sizes_opamp: dict, corner: kit.Corner, folder, clocks: int = CLOCKS,
         skip: int = SKIP) -> dict:
     folder = Path(folder)
-    start = time.monotonic()
+    start = monotonic()
     ngspice.run(deck(spec, sizes_mixer, sizes_opamp, corner, clocks, skip), folder, name="run")
-    seconds = time.monotonic() - start
+    seconds = monotonic() - start
     figures = read(folder)
     figures["peak_current_sizing_a"] = sizing.peak_current(corner, sizes_mixer, spec.full_scale_v)
     figures["seconds"] = round(seconds, 1)
@@ -273,7 +277,8 @@ def short_branches(ratios: dict, headroom: float = sizing.HEADROOM) -> list[str]
 
 
 def table(figures: dict) -> str:
-    rows = ["corner   xm5    xm6    xm7    xm8    peak outp/outn uA  sizing uA  IM3 loop/mixer dBc  tones mixer/loop dB  s"]
+    rows = ["corner   xm5    xm6    xm7    xm8    peak outp/outn uA  sizing uA  IM3 loop/mixer dBc  "
+            "tones mixer/loop dB          s"]
     for name, item in figures.items():
         ratios = " ".join(f"{item['least_over_bias'][branch]:.3f}" for branch in BRANCHES)
         current = "/".join(f"{1e6 * item['output_current_a'][side]['peak']:.1f}" for side in ("outp", "outn"))
