@@ -277,13 +277,15 @@ def short_branches(ratios: dict, headroom: float = sizing.HEADROOM) -> list[str]
 
 
 def table(figures: dict) -> str:
-    rows = ["corner   xm5    xm6    xm7    xm8    peak outp/outn uA  sizing uA  IM3 loop/mixer dBc  "
+    rows = ["corner   xm5    xm6    xm7    xm8    peak outp/outn uA  sizing uA  ratio  IM3 loop/mixer dBc  "
             "tones mixer/loop dB          s"]
     for name, item in figures.items():
         ratios = " ".join(f"{item['least_over_bias'][branch]:.3f}" for branch in BRANCHES)
-        current = "/".join(f"{1e6 * item['output_current_a'][side]['peak']:.1f}" for side in ("outp", "outn"))
+        peaks = [item["output_current_a"][side]["peak"] for side in ("outp", "outn")]
+        current = "/".join(f"{1e6 * value:.1f}" for value in peaks)
+        sized = item["peak_current_sizing_a"]
         levels = "/".join(" ".join(f"{value:+.2f}" for value in item["tone_levels_db"][key]) for key in ("mixer_db", "loop_db"))
         im3 = f"{item['im3_dbc']['loop']:.1f}/{item['im3_dbc']['mixer']:.1f}"
-        rows.append(f"{name:8s} {ratios}  {current:17s}  {1e6 * item['peak_current_sizing_a']:9.1f}  {im3:18s}  "
+        rows.append(f"{name:8s} {ratios}  {current:17s}  {1e6 * sized:9.1f}  {max(peaks) / sized:5.2f}  {im3:18s}  "
                     f"{levels}  {item['seconds']:.0f}")
     return "\n".join(rows)

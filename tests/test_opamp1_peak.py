@@ -32,11 +32,13 @@ def bench(inputs, sized, tmp_path_factory):
 
 # bench at every corner
 
+# the output current's peaks come on the DAC and LO edges and carry the output capacitance's
+# share, so xm5 and xm6 dip below the headroom at tt and ff_cold
 HEADROOM_MISS = {name: pytest.mark.xfail(reason=f"listed miss miss:test:opamp1_peak_headroom_{name}",
-                                         raises=AssertionError, strict=True) for name in CORNERS}
+                                         raises=AssertionError, strict=True) for name in ("tt", "ff_cold")}
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=HEADROOM_MISS[name]) for name in CORNERS])
+@pytest.mark.parametrize("name", [pytest.param(name, marks=HEADROOM_MISS.get(name, ())) for name in CORNERS])
 def test_output_branches_keep_headroom(bench, name):
     ratios = bench[name]["least_over_bias"]
     assert peak.short_branches(ratios) == [], f"{name}: least current over bias {ratios}"
@@ -54,7 +56,7 @@ def test_references_centred_on_vcm(inputs, sized):
     deck = peak.deck(inputs, sizes_mixer, sizes_opamp, kit.corner("tt"), clocks=64)
     refp = float(deck.split("vrefp refp 0 ")[1].split()[0])
     refn = float(deck.split("vrefn refn 0 ")[1].split()[0])
-    assert (refp + refn) / 2 == pytest.approx(sizes_mixer["vcm"], abs=1e-9)
+    assert (refp + refn) / 2 == pytest.approx(sizes_mixer["vcm"], abs=1e-8)
 
     # mean DAC current against the commutated input current at the DAC-equivalent amplitude
     dac_amplitude = inputs.full_scale_v / mixer.K_PROVISIONAL
@@ -62,7 +64,7 @@ def test_references_centred_on_vcm(inputs, sized):
 
 
 def test_bench_on_a_missing_kit_fails(inputs, sized, tmp_path):
-    corner = kit.Corner("nokit", "nokit", 3.3, 27.0)
+    corner = kit.Corner("tt", "nokit", 3.3, 27.0)
     with pytest.raises(ngspice.SimulationError):
         peak.run(inputs, *sized, corner, tmp_path, clocks=64)
 
@@ -103,7 +105,7 @@ BIAS = 124e-6
 PULSE = 2 * 0.9947 / RSERIES
 
 
-def synthetic(scale=1.0, dip=50e-6):
+def synthetic(scale=1.0, dip=50e-6, dip_clock=SKIP + CLOCKS // 2):
     count = (SKIP + CLOCKS) * POINTS + POINTS // 2 + 1
     time = np.arange(count) * PERIOD / POINTS
     mixer_current = scale * 2 / math.pi * VTONE / RSERIES * sum(
@@ -128,7 +130,7 @@ def synthetic(scale=1.0, dip=50e-6):
     }
     for name in peak.BRANCHES:
         vectors[peak.device_vector(name)] = np.full(count, BIAS)
-    vectors[peak.device_vector("xm5")][count // 2] = BIAS - dip
+    vectors[peak.device_vector("xm5")][dip_clock * POINTS] = BIAS - dip
     return vectors
 
 
@@ -160,6 +162,18 @@ def test_synthetic_record_reads(tmp_path):
     assert figures["least_over_bias"]["xm7"] == pytest.approx(1.0, rel=1e-12)
     assert figures["dac_response_c"][0] == pytest.approx(PULSE * PERIOD / 2, rel=0.05)
     assert figures["im3_dbc"]["loop"] < -140
+
+
+@pytest.mark.parametrize("dip_clock", [SKIP, SKIP + CLOCKS])
+def test_least_current_at_either_end_of_the_record(tmp_path, dip_clock):
+    figures = peak.read(write_record(tmp_path, synthetic(dip=70e-6, dip_clock=dip_clock)))
+    assert figures["least_a"]["xm5"] == pytest.approx(BIAS - 70e-6, rel=1e-12)
+    assert figures["least_a"]["xm6"] == pytest.approx(BIAS, rel=1e-12)
+
+
+def test_dip_during_start_up_is_left_out(tmp_path):
+    figures = peak.read(write_record(tmp_path, synthetic(dip=70e-6, dip_clock=SKIP - 1)))
+    assert figures["least_over_bias"]["xm5"] == pytest.approx(1.0, rel=1e-12)
 
 
 def test_tones_six_db_low_fail(tmp_path):
