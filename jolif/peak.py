@@ -32,7 +32,7 @@ RAIL_MARGIN_V = 0.2
 # clocks of the DAC's charge response: its own pulse, and the opamp's settling after it
 DAC_TAPS = 2
 
-# a sampled DAC sign must sit this close to a logic level
+# a sampled DAC sign must lie at least this far from mid-level
 LOGIC_MARGIN = 0.4
 
 # output branches of ifsdm_opamp1; ngspice gives the drain current of both kinds as a positive magnitude

@@ -19,7 +19,7 @@ vlop lop 0 pulse(0 {vdd} {{ lo_delay }} {{ edge }} {{ edge }} {{ lo_high }} {{ l
 vlon lon 0 pulse(0 {vdd} {{ lo_delay_n }} {{ edge }} {{ edge }} {{ lo_high }} {{ lo_period }})
 xmix inp inn lop lon mixp mixn vss ifsdm_mixer
 
-* summing nodes: mixer outp and the integrator of outp meet at the opamp's inn
+* summing nodes: outp follows inp, so mixer outp and the capacitor from outp meet at inn
 vmixp mixp sumn 0
 vmixn mixn sump 0
 xop sump sumn oup oun vcm ibias vdd vss ifsdm_opamp1
