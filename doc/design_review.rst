@@ -130,7 +130,12 @@ reviewers' own calculations, not runs of this project.
        ss_hot, or given a class-AB output, at about 1.25 mW. The other shares
        are trimmed, and the total is stated at ff_cold with every share
        scaled (about 2.6 mW against 3 mW).
-     - Opamp 1 peak-current bench at every corner (not built yet).
+     - ``tests/test_opamp1_peak.py``: opamp 1 in its integrator with the
+       mixer, a return-to-zero DAC and a 0 dBFS two-tone envelope at every
+       corner. The output branches keep 30 % of their bias at tt and ss_hot
+       and miss at ff_cold (26.9 %), where the bench's peak exceeds the
+       sizing's. The power then exceeds the 1.25 mW share (1.51 mW at tt),
+       so a class-AB output is still needed (listed misses).
    * - R8
      - The jitter share was optimistic. Each return-to-zero pulse has two
        independent edges, so 4.5 ps rms gives about 84.8 dB rather than

@@ -65,7 +65,7 @@ The rules are these:
 
 * The pair's gm is set so that its thermal noise, with that of the loads, takes half of the opamp's -94 dB noise share at the hottest corner, because the flicker noise of the thick-oxide devices takes much of the other half. The opamp's differential noise reaches the virtual grounds through the input and DAC resistors in parallel, so it counts four times in power against the input resistors' current gain. The pair is then made wide enough that its gm meets this figure at the corner where its gm per width is least.
 * The loads run at a low gm/ID and the longest tabulated length, because their flicker noise, referred to the input by the ratio of their gm to the pair's, dominated the first design's noise.
-* Each output branch is biased at the peak current that one output must deliver, divided by 0.7, so that 30 % of the bias is left at the peak. The peak is the DAC pulse current, the input current at a 0 dBFS peak and the next stage's current at 70 % of the 0.8 V swing, at the corner with the lowest input resistance.
+* Each output branch is biased at the peak current that one output must deliver, divided by 0.7, so that 30 % of the bias is left at the peak. The peak is the DAC pulse current and the input current at a 0 dBFS peak, which flow into the integration capacitor, the same slope driven into the output's load and Miller capacitors, and the next stage's current at 70 % of the 0.8 V swing, at the corner with the lowest input resistance.
 * The Miller capacitor sets the unity-gain frequency of the opamp's first stage to 2.5 fs at the corner with the least pair gm. The nulling device's on-resistance at tt is (1 + CL/Cc)/gm of the driver.
 
 Until the loop synthesis sizes the DAC and the second integrator, the sizing assumes DAC resistors equal to the input resistors, a 50 % return-to-zero pulse, a second-integrator input resistance of four times the first's, an integration capacitor of 3 pF and 1 pF of further load on each output. The sizing output says so (``provisional``).
@@ -82,9 +82,9 @@ Sizes from ``make build`` (``build/opamp1/sizing.json``):
    * - xm3, xm4
      - 9.25 / 4 / 1
    * - xm5, xm6
-     - 38.82 / 1 / 4
+     - 59.82 / 1 / 6
    * - xm7, xm8
-     - 93.35 / 1 / 10
+     - 143.775 / 1 / 15
    * - xm0
      - 38.2 / 1 / 4
    * - xmb, xm9, xm10
@@ -94,11 +94,11 @@ Sizes from ``make build`` (``build/opamp1/sizing.json``):
    * - xm15
      - 3.59 / 4 / 1
    * - xmz1, xmz2
-     - 1.485 / 0.5 / 1
+     - 2.29 / 0.5 / 1
    * - xcc1, xcc2
-     - MiM, 19.51 um by 19.51 um, 0.76 pF
+     - MiM, 19.515 um by 19.515 um, 0.76 pF
 
-The first stage carries 25.8 uA per side and each output branch 125.9 uA, for a peak output current of 88.2 uA at ff_cold.
+The first stage carries 25.8 uA per side and each output branch 194.0 uA, for a peak output current of 135.8 uA at ff_cold. The layout (``jolif/layout/opamp1.py``) is 119.5 um by 42.6 um, 5096 um2 in signoff's figure, with every transistor in its own tap ring and the input pair side by side in one n-well at ``tail``. It is clean in signoff's DRC, LVS and extraction, and ``python -m jolif.guard_rings`` finds a closed ring of the right type around each of its 19 transistors.
 
 Checks
 ------
@@ -116,25 +116,56 @@ Checks
      - In-band noise (dB)
      - Power (mW)
    * - tt
-     - 77.6 / 76.9
-     - 46.3 / 51.9
-     - 65.5 / 77.3
+     - 79.3 / 78.5
+     - 48.9 / 54.7
+     - 67.0 / 79.1
      - 12.1 / 8.9
      - -94.6
-     - 1.07
+     - 1.51
    * - ss_hot
-     - 74.9 / 74.4
-     - 39.4 / 47.9
-     - 77.6 / 88.9
+     - 76.5 / 75.9
+     - 39.0 / 48.1
+     - 77.3 / 87.2
      - 14.0 / 11.0
      - -93.7
-     - 0.98
+     - 1.38
    * - ff_cold
-     - 76.4 / 75.2
-     - 58.2 / 59.4
-     - 56.6 / 71.7
+     - 78.3 / 76.8
+     - 62.5 / 63.1
+     - 59.6 / 75.5
      - 10.7 / 7.3
      - -95.3
-     - 1.17
+     - 1.66
 
-The gain agrees within 3 dB and the unity-gain frequency within 30 % at every corner. The phase margin agrees within 15 degrees at tt and ss_hot and misses by 15.1 degrees at ff_cold, a listed miss (``miss:test:opamp1_margin_ff_cold``), because the estimate leaves out the junction capacitance of the output devices. The noise at 200 kHz lies 2.1 dB to 3.3 dB above the thermal estimate, because the estimate leaves out flicker noise and the model's excess thermal noise, so that check is a listed miss at every corner (``miss:test:opamp1_noise_against_estimate``). Integrated from 12.5 kHz (the lowest bin of a 2048-clock record) to 200 kHz, the opamp's noise reaches -93.7 dB at ss_hot against its -94 dB share, 0.3 dB over. The power lies within the 1.25 mW share at every corner.
+The gain agrees within 3 dB and the unity-gain frequency within 30 % at every corner. The phase margin agrees within 15 degrees at tt and ss_hot and misses by 15.9 degrees at ff_cold, a listed miss (``miss:test:opamp1_margin_ff_cold``), because the estimate leaves out the junction capacitance of the output devices. The noise at 200 kHz lies 2.1 dB to 3.3 dB above the thermal estimate, because the estimate leaves out flicker noise and the model's excess thermal noise, so that check is a listed miss at every corner (``miss:test:opamp1_noise_against_estimate``). Integrated from 12.5 kHz (the lowest bin of a 2048-clock record) to 200 kHz, the opamp's noise reaches -93.7 dB at ss_hot against its -94 dB share, 0.3 dB over. The power exceeds the 1.25 mW share (scaled with the supply) at every corner, a listed miss (``miss:test:opamp1_power_share``): the class-A outputs carry the capacitive share of the peak current. A class-AB output, the plan's other route, would bring the opamp back into its share.
+
+Peak current
+------------
+
+``tests/test_opamp1_peak.py`` runs the schematic opamp in its integrator with the mixer cell, a return-to-zero DAC and two IF tones at -6 dBFS each (a 0 dBFS envelope peak), 2048 clocks after 16 of start-up, at every corner (``jolif/peak.py``). The DAC resistors equal R0 + Ron of the corner, their ideal switches connect ``refp`` or ``refn`` (1.0 V plus or minus 0.995 V) from Ts/2 to Ts after each rising clock edge, and a comparator on the integrator's output, sampled on the clock, chooses the sign, so the loop is first order. The integration capacitor is the kit's MiM of 3 pF, and each output carries four times the input resistance and 1 pF. Before any ratio is read, each tone must lie within 3 dB of the level that the declared full scale predicts. The figures are written to ``build/opamp1/peak.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least current over bias, xm5 / xm6 / xm7 / xm8
+     - Peak output current, outp / outn (uA)
+     - Swing, outp (V)
+     - IM3 of the loop (dBc)
+   * - tt
+     - 0.41 / 0.41 / 0.94 / 0.94
+     - 139.1 / 137.4
+     - 0.72
+     - -77.9
+   * - ss_hot
+     - 0.51 / 0.52 / 0.96 / 0.96
+     - 115.5 / 112.0
+     - 0.50
+     - -83.8
+   * - ff_cold
+     - 0.27 / 0.29 / 0.92 / 0.92
+     - 170.5 / 166.9
+     - 1.02
+     - -71.2
+
+At tt and ss_hot every output branch keeps at least 30 % of its bias. At ff_cold the output nfets keep 26.9 % and 29.1 %, a listed miss (``miss:test:opamp1_peak_headroom_ff_cold``). The bench's peak of 170 uA exceeds the sizing's 136 uA because the first-order loop swings the output by about 1 V, past the 0.56 V that the sizing assumes, and because current spikes on the ideal LO and DAC edges add to it. The IM3 of the loop is read from the loop's converted charge with the quantisation error removed by a fitted two-tap response of the DAC, and it follows how far the output nfets dip. It lies above the first integrator's -92 dBc share at every corner, and at ff_cold within 1.2 dB of the -70 dBc binding row, so the first integrator is not yet fit for the modulator's IM3 with this output stage.

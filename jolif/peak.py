@@ -249,7 +249,8 @@ def run(spec, sizes_mixer: dict, sizes_opamp: dict, corner: kit.Corner, folder, 
     ngspice.run(deck(spec, sizes_mixer, sizes_opamp, corner, clocks, skip), folder, name="run")
     seconds = monotonic() - start
     figures = read(folder)
-    figures["peak_current_sizing_a"] = sizing.peak_current(corner, sizes_mixer, spec.full_scale_v)
+    capacitance = sizing.OUTPUT_LOAD_F + sizes_opamp["miller"]["c"]
+    figures["peak_current_sizing_a"] = sizing.peak_current(corner, sizes_mixer, spec.full_scale_v, capacitance)
     figures["seconds"] = round(seconds, 1)
     return figures
 

@@ -32,10 +32,10 @@ def bench(inputs, sized, tmp_path_factory):
 
 # bench at every corner
 
-# the output current's peaks come on the DAC and LO edges and carry the output capacitance's
-# share, so xm5 and xm6 dip below the headroom at tt and ff_cold
+# the output current's peaks come on the DAC and LO edges, above the sizing's peak, so xm5 and
+# xm6 dip below the headroom at ff_cold
 HEADROOM_MISS = {name: pytest.mark.xfail(reason=f"listed miss miss:test:opamp1_peak_headroom_{name}",
-                                         raises=AssertionError, strict=True) for name in ("tt", "ff_cold")}
+                                         raises=AssertionError, strict=True) for name in ("ff_cold",)}
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=HEADROOM_MISS.get(name, ())) for name in CORNERS])
