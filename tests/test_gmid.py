@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import math
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 from jolif import gmid, kit, ngspice
 
 CASES = kit.ROOT / "tests" / "cases" / "gmid"
+GENERATOR = CASES / "generate.py"
 
 # the corner the hand-made case tables name, spelt out so that they do not follow the limits file
 CASE_CORNER = kit.Corner("tt", "tt", 3.3, 27.0)
@@ -203,9 +205,19 @@ def test_saved_table_reads_back(tmp_path):
     assert list(tmp_path.iterdir()) == [path]
 
 
-def test_case_table_reads():
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    spec = importlib.util.spec_from_file_location("generate_gmid_cases", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    folder = tmp_path_factory.mktemp("gmid_cases")
+    module.write(folder, small_table, CASE_CORNER)
+    return folder
+
+
+def test_case_table_reads(cases):
     # the failure cases below are this file, damaged or with another record
-    table = gmid.read(CASES / "nfet_tt.npz", gmid.NFET, CASE_CORNER)
+    table = gmid.read(cases / "nfet_tt.npz", gmid.NFET, CASE_CORNER)
     assert table.lookup("id", 1.0, 0.2, 0.0, gm_id=15.0) == pytest.approx(4e-8 * 1.2)
 
 
@@ -218,9 +230,9 @@ def test_case_table_reads():
     ("nfet_ss_hot.npz", "names corner"),
     ("nfet_tt_other_supply.npz", "names corner"),
 ])
-def test_bad_table_file_is_refused(name, message):
+def test_bad_table_file_is_refused(cases, name, message):
     with pytest.raises(gmid.GmidError, match=message):
-        gmid.read(CASES / name, gmid.NFET, CASE_CORNER)
+        gmid.read(cases / name, gmid.NFET, CASE_CORNER)
 
 
 def test_missing_table_is_refused(tmp_path):
@@ -230,11 +242,11 @@ def test_missing_table_is_refused(tmp_path):
         gmid.load(gmid.NFET, "tt", tmp_path)
 
 
-def test_table_asked_for_another_device_or_corner_is_refused():
+def test_table_asked_for_another_device_or_corner_is_refused(cases):
     with pytest.raises(gmid.GmidError, match="names device"):
-        gmid.read(CASES / "nfet_tt.npz", gmid.PFET, CASE_CORNER)
+        gmid.read(cases / "nfet_tt.npz", gmid.PFET, CASE_CORNER)
     with pytest.raises(gmid.GmidError, match="names corner"):
-        gmid.read(CASES / "nfet_tt.npz", gmid.NFET, dataclasses.replace(CASE_CORNER, name="ss_hot"))
+        gmid.read(cases / "nfet_tt.npz", gmid.NFET, dataclasses.replace(CASE_CORNER, name="ss_hot"))
 
 
 # the sweep's output
