@@ -98,7 +98,7 @@ Sizes from ``make build`` (``build/opamp1/sizing.json``):
    * - xcc1, xcc2
      - MiM, 19.515 um by 19.515 um, 0.76 pF
 
-The first stage carries 25.8 uA per side and each output branch 194.0 uA, for a peak output current of 135.8 uA at ff_cold. The layout (``jolif/layout/opamp1.py``) is 119.5 um by 42.6 um, 5096 um2 in signoff's figure, with every transistor in its own tap ring and the input pair side by side in one n-well at ``tail``. It is clean in signoff's DRC, LVS and extraction, and ``python -m jolif.guard_rings`` finds a closed ring of the right type around each of its 19 transistors.
+The first stage carries 25.8 uA per side and each output branch 194.0 uA, for a peak output current of 135.8 uA at ff_cold. The layout (``jolif/layout/opamp1.py``) is 122.96 um by 42.945 um, 5280.5 um2 in signoff's figure, with every transistor in its own tap ring and the input pair side by side in one n-well at ``tail``. It is clean in signoff's DRC, LVS and extraction, and ``python -m jolif.guard_rings`` finds a closed ring of the right type around each of its 19 transistors.
 
 Checks
 ------
