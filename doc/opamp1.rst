@@ -1,7 +1,7 @@
 First integrator's opamp ifsdm_opamp1
 =====================================
 
-Opamp 1 holds the virtual ground of the first integrator, where the mixer's commutated input current and the DAC's return-to-zero pulses meet. It is a fully differential two-stage Miller opamp on the 5 V devices. A PMOS input pair drives NMOS loads, and NMOS common-source outputs run against PMOS current sources. Each Miller capacitor meets its first-stage node through an NMOS in triode (gate at ``vdd``), whose on-resistance moves the capacitor's right-half-plane zero into the left half plane. A common-mode loop of two PMOS pairs compares each output with ``vcm`` and sets the first-stage loads, so the outputs sit at ``vcm`` with no resistor in the loop. The input pair has its bodies at its tail, in wells of their own. All bias currents are mirrored from the current that the testbench sinks at ``ibias``.
+Opamp 1 holds the virtual ground of the first integrator, where the mixer's commutated input current and the DAC's return-to-zero pulses meet. It is a fully differential two-stage Miller opamp on the 5 V devices. A PMOS input pair drives NMOS loads, and NMOS common-source outputs run against PMOS current sources. Each Miller capacitor meets its first-stage node through an NMOS in triode (gate at ``vdd``), whose on-resistance moves the capacitor's right-half-plane zero into the left half plane. A common-mode loop of two PMOS pairs compares each output with ``vcm`` and sets the first-stage loads, so the outputs sit at ``vcm`` with no resistor in the loop. The input pair has its bodies at its tail, in one n-well. All bias currents are mirrored from the current that the testbench sinks at ``ibias``.
 
 Ports
 -----

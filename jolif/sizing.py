@@ -63,7 +63,7 @@ VDS_DRIVER = 1.0
 VDS_MIRROR = 1.0
 VDS_SENSE = 1.0
 
-# flicker and thermal noise of thick-oxide devices: the thermal factor gamma of a long channel
+# thermal noise factor of a long channel
 GAMMA = 2 / 3
 
 
@@ -88,7 +88,7 @@ class Device:
 # ifsdm_opamp1: PMOS pair with NMOS loads, NMOS common-source outputs with PMOS sources, Miller
 # capacitors from each output to its first-stage node, and a common-mode loop of two PMOS
 # pairs that compare the outputs with vcm and set the first-stage loads. The pair's bodies sit
-# at its tail, in wells of their own.
+# at its tail.
 DEVICES = (
     Device("xmb", "mirror", "ibias", "ibias", "vdd", "vdd"),
     Device("xm0", "mirror", "tail", "ibias", "vdd", "vdd"),
