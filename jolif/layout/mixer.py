@@ -1,7 +1,8 @@
 import klayout.db as db
 
 from jolif.layout import layers as lay
-from jolif.layout.primitives import IMPLANT, RING, LayoutError, draw_nfet_g5v0d10v5, draw_res_xhigh_po, put, snap
+from jolif.layout.primitives import (IMPLANT, RING, LayoutError, draw_nfet_g5v0d10v5, draw_res_xhigh_po, field,
+                                     label, put, snap)
 
 PORTS = ("inp", "inn", "lop", "lon", "outp", "outn", "vss")
 
@@ -24,20 +25,6 @@ RES_CLEAR = 300
 PIN = 400
 SIDE_SPLIT = 350
 RES_PAIR_GAP = 1000
-
-
-def field(table, key, where):
-    try:
-        return table[key]
-    except (KeyError, TypeError):
-        raise LayoutError(f"sizes has no {where}{key}") from None
-
-
-def label(cell, layer, box, text):
-    layout = cell.layout()
-    text_layer, pin_layer = lay.LABEL_LAYERS[layer]
-    cell.shapes(layout.layer(*pin_layer)).insert(box)
-    cell.shapes(layout.layer(*text_layer)).insert(db.Text(text, db.Trans(box.center())))
 
 
 def draw_mixer(sizes: dict, path: str) -> None:

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field as dataclass_field
 
 import klayout.db as db
 
+from jolif import gmid, sizing
 from jolif.layout import layers as lay
 from jolif.layout.primitives import (
     IMPLANT,
@@ -10,39 +11,22 @@ from jolif.layout.primitives import (
     draw_mim_m3_1,
     draw_nfet_g5v0d10v5,
     draw_pfet_g5v0d10v5,
+    field,
+    label,
     put,
     put_via,
     snap,
 )
 
 CELL = "ifsdm_opamp1"
-PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+PORTS = sizing.PORTS
 
 # schematic devices: type, drain, gate, source, body
-MOS = {
-    "xmb": ("pfet", "ibias", "ibias", "vdd", "vdd"),
-    "xm0": ("pfet", "tail", "ibias", "vdd", "vdd"),
-    "xm1": ("pfet", "xn", "inp", "tail", "tail"),
-    "xm2": ("pfet", "xp", "inn", "tail", "tail"),
-    "xm3": ("nfet", "xn", "cms", "vss", "vss"),
-    "xm4": ("nfet", "xp", "cms", "vss", "vss"),
-    "xm5": ("nfet", "outp", "xn", "vss", "vss"),
-    "xm6": ("nfet", "outn", "xp", "vss", "vss"),
-    "xm7": ("pfet", "outp", "ibias", "vdd", "vdd"),
-    "xm8": ("pfet", "outn", "ibias", "vdd", "vdd"),
-    "xm9": ("pfet", "sensep", "ibias", "vdd", "vdd"),
-    "xm10": ("pfet", "sensen", "ibias", "vdd", "vdd"),
-    "xm11": ("pfet", "cms", "outp", "sensep", "vdd"),
-    "xm12": ("pfet", "vss", "vcm", "sensep", "vdd"),
-    "xm13": ("pfet", "cms", "outn", "sensen", "vdd"),
-    "xm14": ("pfet", "vss", "vcm", "sensen", "vdd"),
-    "xm15": ("nfet", "cms", "cms", "vss", "vss"),
-    "xmz1": ("nfet", "xn", "vdd", "zp", "vss"),
-    "xmz2": ("nfet", "xp", "vdd", "zn", "vss"),
-}
+MOS = {item.name: ("pfet" if sizing.model(item.role) == gmid.PFET else "nfet", item.drain, item.gate, item.source,
+                   item.body) for item in sizing.DEVICES + sizing.NULLING}
 
 # Miller capacitors, top plate first as in the schematic
-MIM = {"xcc1": ("zp", "outp"), "xcc2": ("zn", "outn")}
+MIM = {name: (top, bottom) for name, top, bottom in sizing.CAPACITORS}
 
 MIRROR_DEVICES = {"xm1": "xm2", "xm3": "xm4", "xm5": "xm6", "xm7": "xm8", "xm9": "xm10", "xm11": "xm13",
                   "xm12": "xm14", "xmz1": "xmz2", "xcc1": "xcc2"}
@@ -86,21 +70,6 @@ MIM_TRACK_MARGIN = 200
 
 SPACING = {lay.MET1: 140, lay.MET2: 140, lay.MET3: 300, lay.MET4: 300}
 FAR = 10 ** 9
-
-
-def field(table, key, where):
-    try:
-        return table[key]
-    except (KeyError, TypeError):
-        raise LayoutError(f"sizes has no {where}{key}") from None
-
-
-def label(cell, layer, box, text):
-    layout = cell.layout()
-    text_layer, pin_layer = lay.LABEL_LAYERS[layer]
-    cell.shapes(layout.layer(*pin_layer)).insert(box)
-    point = db.Point(snap(box.center().x), snap(box.center().y))
-    cell.shapes(layout.layer(*text_layer)).insert(db.Text(text, db.Trans(point)))
 
 
 def mirror_net(net):

@@ -445,3 +445,18 @@ def draw_mim_m3_1(layout, name, w, l):
     cuts(cell, lay.VIA3, top, VIA3, VIA3_SPACE, MIM_VIA3_ENCLOSURE, MIM_VIA3_ENCLOSURE)
     plate = put(cell, lay.MET4, 0, 0, width, length)
     return Device(cell, {"top": Pin(lay.MET4, plate), "bottom": Pin(lay.MET3, bottom)})
+
+
+def field(table, key, where):
+    try:
+        return table[key]
+    except (KeyError, TypeError):
+        raise LayoutError(f"sizes has no {where}{key}") from None
+
+
+def label(cell, layer, box, text):
+    layout = cell.layout()
+    text_layer, pin_layer = lay.LABEL_LAYERS[layer]
+    cell.shapes(layout.layer(*pin_layer)).insert(box)
+    point = db.Point(snap(box.center().x), snap(box.center().y))
+    cell.shapes(layout.layer(*text_layer)).insert(db.Text(text, db.Trans(point)))
