@@ -53,7 +53,7 @@ The resistor width is the narrowest that keeps the resistor's own HD3 term 20 dB
 
 Both the switch's own term and the whole cell must meet each bound. The switch and the resistor have opposite signs, and asking the switch term to meet the bounds alone keeps the design from resting on their cancellation. The IM3 bound is the binding one, because the switch's I|I| law puts its IM3 about 8 dB above its baseband HD3.
 
-The width search scales one swept finger of 5 um to each trial width, because the single-finger law scales with width, so each corner is swept once for the whole search. The chosen width is then swept directly, with its own finger count, and stepped up until the direct law meets both bounds. At the chosen width the scaled and the direct law agree within 2.2 % in Ron and 0.35 dB in the switch terms (``tests/test_mixer.py::test_scaled_law_against_a_direct_sweep`` checks 3 % and 1 dB). Every estimate takes its sizes from the sizing output it describes, and the sizing output records the values its estimates were made for, so ``mixer.check`` refuses sizes changed after sizing.
+The width search scales one swept finger of 5 um to each trial width, because the single-finger law scales with width, so each corner is swept once for the whole search. The chosen width is then swept directly, with its own finger count, and stepped up until the direct law meets both bounds. At the chosen width the scaled and the direct law agreed within 2.2 % in Ron and 0.35 dB in the switch terms in a run of ``mixer.scaled_estimates`` against the build's estimates that is not kept, and ``tests/test_mixer.py::test_scaled_law_against_a_direct_sweep`` holds them to 3 % and 1 dB. Every estimate takes its sizes from the sizing output it describes, and the sizing output records the values its estimates were made for, so ``mixer.check`` refuses sizes changed after sizing.
 
 The schematic switches carry the drain and source areas and perimeters that the layout draws (``nfet_junctions`` in ``jolif/layout/primitives.py``), the same figures that the extraction reports. Without them the schematic's ``ap`` and ``an`` nodes hold almost no capacitance while both switches are off in the LO gap, and ngspice's time step stalled at the end of an LO edge at tt with the present switch.
 

@@ -64,7 +64,7 @@ Sizing
 The rules are these:
 
 * The pair's gm is set so that its thermal noise, with that of the loads, takes half of the opamp's -94 dB noise share at the hottest corner, because the flicker noise of the thick-oxide devices takes much of the other half. The opamp's differential noise reaches the virtual grounds through the input and DAC resistors in parallel, so it counts four times in power against the input resistors' current gain. The pair is then made wide enough that its gm meets this figure at the corner where its gm per width is least.
-* The loads run at a low gm/ID and the longest tabulated length, because their flicker noise, referred to the input by the ratio of their gm to the pair's, dominated the first design's noise.
+* The loads run at a low gm/ID and the longest tabulated length, because their flicker noise, referred to the input by the ratio of their gm to the pair's, dominated the noise of a first sizing (loads at gm/ID 8 and 2 um) in exploratory ``.noise`` runs that are not kept.
 * Each output branch is biased at the peak current that one output must deliver, divided by 0.7, so that 30 % of the bias is left at the peak. The peak is the DAC pulse current and the input current at a 0 dBFS peak, which flow into the integration capacitor, the same slope driven into the output's load and Miller capacitors, and the next stage's current at 70 % of the 0.8 V swing, at the corner with the lowest input resistance.
 * The Miller capacitor sets the unity-gain frequency of the opamp's first stage to 2.5 fs at the corner with the least pair gm. The nulling device's on-resistance at tt is (1 + CL/Cc)/gm of the driver.
 

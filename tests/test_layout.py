@@ -12,6 +12,7 @@ from jolif.layout.primitives import (
     leg_length,
     pfet_junctions,
 )
+from drawn import flat, off_grid, read
 
 FIRST = {"switch": {"w": 10.0, "l": 0.5, "nf": 2}, "resistor": {"w": 1.41, "l": 35.0, "bends": 1}}
 SECOND = {"switch": {"w": 24.0, "l": 0.5, "nf": 4}, "resistor": {"w": 1.41, "l": 60.0, "bends": 3}}
@@ -23,19 +24,6 @@ def sizes_with(part, key, value):
     sizes = {name: dict(table) for name, table in FIRST.items()}
     sizes[part][key] = value
     return sizes
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def flat(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def closed_rings(region):
@@ -53,25 +41,6 @@ def mixer(request, tmp_path_factory):
 def test_top_cell_name(mixer):
     layout, top = mixer
     assert top.name == "ifsdm_mixer"
-
-
-def off_grid(layout):
-    off = []
-    for cell in layout.each_cell():
-        for index in layout.layer_indexes():
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    points = [shape.text.trans.disp]
-                else:
-                    points = list(shape.polygon.each_point_hull())
-                    for hole in range(shape.polygon.holes()):
-                        points += list(shape.polygon.each_point_hole(hole))
-                off += [(cell.name, point) for point in points if point.x % 5 or point.y % 5]
-        for instance in cell.each_inst():
-            shift = instance.trans.disp
-            if shift.x % 5 or shift.y % 5:
-                off.append((cell.name, shift))
-    return off
 
 
 def test_every_shape_on_grid(mixer):

@@ -10,6 +10,7 @@ from jolif.layout.opamp1 import (
     CELL, MIM_CLEAR, MOS, PORTS, RING_GAP, Row, Wiring, draw_opamp1, free_x, pack, spans, strip_spots,
 )
 from jolif.layout.primitives import LayoutError, draw_mim_m3_1
+from drawn import flat, off_grid, read
 
 # the sizing of the schematic ifsdm_opamp1 as drawn and signed off
 FIRST = {
@@ -55,19 +56,6 @@ SECOND = scaled(FIRST, 0.7)
 UNPAIRED = ("xmb", "xm0", "xm15")
 
 
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def flat(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 @pytest.fixture(scope="module", params=[FIRST, SECOND], ids=["first", "second"])
 def sizing(request, tmp_path_factory):
     path = tmp_path_factory.mktemp("opamp1") / f"{CELL}.gds"
@@ -98,26 +86,6 @@ def test_second_sizes_are_smaller_and_on_grid():
         finger = round(device["w"] / device["nf"] * 1000, 6)
         assert finger % 5 == 0, name
         assert device["w"] < FIRST["devices"][name]["w"]
-
-
-def off_grid(layout):
-    off = []
-    for cell in layout.each_cell():
-        for index in layout.layer_indexes():
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    points = [shape.text.trans.disp]
-                else:
-                    polygon = shape.polygon
-                    points = list(polygon.each_point_hull())
-                    for hole in range(polygon.holes()):
-                        points += list(polygon.each_point_hole(hole))
-                off += [(cell.name, point) for point in points if point.x % 5 or point.y % 5]
-        for instance in cell.each_inst():
-            shift = instance.trans.disp
-            if shift.x % 5 or shift.y % 5:
-                off.append((cell.name, shift))
-    return off
 
 
 def test_every_shape_on_grid(opamp):
