@@ -8,6 +8,7 @@ import sys
 import threading
 import time
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -42,11 +43,17 @@ EDGE = 100e-12
 CLK_SEED = 1
 LO_SEED = 2
 
-# trnoise samples every quarter clock, so the noise is white well past fs, where the loop
-# filter has cut it
+# every noise source sits on one grid, because ngspice stops with a time step too small where
+# the instants of two grids meet. The quarter grid holds every nominal clock and LO transition.
+# The clock grid changes once a clock at 3Ts/4, where no edge falls, and holds its samples
+# across the LO transitions, so it takes the input resistors' noise behind the mixer.
 NOISE_SEED = 1
-NOISE_STEPS_PER_CLOCK = 4
+NOISE_GRIDS = {"quarter": (0.25, 0.0), "clock": (1.0, 0.75)}
 NOISE_TEMP_C = 27.0
+
+# the run stops off the noise grid, because ngspice fails on a breakpoint that falls on the
+# stop time
+STOP_PHASE = 0.625
 
 # opamp 1's input noise density, a placeholder until noise sizing is checked against .noise
 # (12.9 nV/sqrt(Hz) measured at tt)
@@ -118,7 +125,7 @@ class Settings:
     interp: bool = False
     reference: str = "block"
     resistors: str = "kit"
-    noise: bool = True
+    noise: str = "quarter"
 
 
 # options of the opamp 1 peak bench, the project's loop bench so far
@@ -135,8 +142,14 @@ LEVERS = {
 
     # not designs: what the resistor bodies and the noise sources cost
     "plain_resistors": replace(BASELINE, resistors="plain"),
-    "no_noise": replace(BASELINE, noise=False),
+    "no_noise": replace(BASELINE, noise="none"),
+    "combined_no_noise": replace(BASELINE, reltol=1e-3, step=2e-9, max_step=2e-9, solver="klu", noise="none"),
+
+    "clock_noise": replace(BASELINE, reltol=1e-3, step=2e-9, max_step=2e-9, solver="klu", noise="clock"),
 }
+
+# settings of the kept run-time reference
+REFERENCE = LEVERS["combined"]
 
 
 def options(settings: Settings) -> str:
@@ -146,6 +159,8 @@ def options(settings: Settings) -> str:
         raise ProxyError(f"no solver {settings.solver!r}")
     if settings.reference not in ("block", "shared") or settings.resistors not in ("kit", "plain"):
         raise ProxyError(f"no reference {settings.reference!r} or resistors {settings.resistors!r}")
+    if settings.noise not in NOISE_GRIDS and settings.noise != "none":
+        raise ProxyError(f"no noise grid {settings.noise!r}")
     if not (0 < settings.reltol < 1 and 0 < settings.step <= settings.max_step):
         raise ProxyError(f"reltol {settings.reltol:g}, step {settings.step:g} s and max step "
                          f"{settings.max_step:g} s do not make a run")
@@ -213,19 +228,30 @@ def from_sizes(sizes: dict) -> dict:
         raise ProxyError(f"the sizes lack {error}") from None
 
 
-def noise_amplitudes(parts: dict, period: float) -> dict:
-    """rms of each trnoise source's samples for its density, one-sided, over the sample step."""
-    step = period / NOISE_STEPS_PER_CLOCK
+def noise_densities(parts: dict) -> dict:
+    """One-sided density of each noisy pair in V/sqrt(Hz)."""
     kelvin = NOISE_TEMP_C + 273.15
-    densities = {
+    return {
         "input": math.sqrt(8 * sizing.BOLTZMANN * kelvin * parts["mixer"]["noise_resistance"]),
         "dac": math.sqrt(8 * sizing.BOLTZMANN * kelvin * parts["passives"]["values"]["rdac"]),
         "opamp1": OPAMP1_NOISE,
     }
-    return {name: value / math.sqrt(2 * step) for name, value in densities.items()}
+
+
+def held_sigma(density: float, step: float) -> float:
+    """rms of samples held for step seconds that give the one-sided density at low frequency."""
+    if not (density > 0 and step > 0):
+        raise ProxyError(f"density {density!r} and step {step!r} must both be positive")
+    return density / math.sqrt(2 * step)
 
 
 # the deck
+
+def lo_clock(period: float, count: int) -> noise.Clock:
+    """The LO of the deck, count jittered transitions 3Ts/4 after the rising edges of clk."""
+    return noise.jittered_clock(2 * period, count, EDGE, seed=LO_SEED,
+                                delay=period / 2 + measure.LO_TRANSITION_PHASE * period)
+
 
 def deck(inputs: spec.Spec, parts: dict, corner: kit.Corner, clocks: int = CLOCKS, startup: int = STARTUP,
          settings: Settings = BASELINE) -> str:
@@ -244,12 +270,9 @@ def deck(inputs: spec.Spec, parts: dict, corner: kit.Corner, clocks: int = CLOCK
     period = 1 / inputs.sampling_rate_hz
     total = startup + clocks
 
-    # the run stops between the noise sources' sample times, because ngspice fails on a
-    # breakpoint that falls on the stop time
-    stop = (total + 0.5 + 0.5 / NOISE_STEPS_PER_CLOCK) * period
+    stop = (total + STOP_PHASE) * period
     clk = noise.jittered_clock(period, 2 * total + 1, EDGE, seed=CLK_SEED)
-    lo = noise.jittered_clock(2 * period, total, EDGE, seed=LO_SEED,
-                              delay=period / 2 + measure.LO_TRANSITION_PHASE * period)
+    lo = lo_clock(period, total)
     amplitude = inputs.full_scale_v / 2 * 10 ** (LEVEL_DBFS / 20)
     number = netlist.number
 
@@ -289,10 +312,14 @@ def deck(inputs: spec.Spec, parts: dict, corner: kit.Corner, clocks: int = CLOCK
     if shared:
         copy = [device for device in copy if device["name"] != "xmb"]
 
-    return netlist.environment().get_template("proxy.sp.j2").render(
+    # noise grid
+    grid_step, grid_delay = (value * period for value in NOISE_GRIDS.get(settings.noise, NOISE_GRIDS["quarter"]))
+    sigmas = {name: number(held_sigma(value, grid_step)) for name, value in noise_densities(parts).items()}
+
+    text = netlist.environment().get_template("proxy.sp.j2").render(
         models=kit.model_header(corner).rstrip("\n"), cells=cells.rstrip("\n"),
         bias_block=not shared, references=("ibias", "ibias") if shared else ("ref2", "ref3"),
-        body=body, plain=plain, noise=settings.noise,
+        body=body, plain=plain, noise=settings.noise != "none", behind=settings.noise == "clock",
         opamps=[{"name": "ifsdm_opamp2", "devices": copy}, {"name": "ifsdm_opamp3", "devices": copy}],
         nfet=NFET, pfet=PFET, mim=MIM, mos=sizes, summing=summing,
         vcm=number(parts["mixer"]["vcm"]), refp=number(passives["refp"]), refn=number(passives["refn"]),
@@ -300,13 +327,142 @@ def deck(inputs: spec.Spec, parts: dict, corner: kit.Corner, clocks: int = CLOCK
         level_dbfs=f"{LEVEL_DBFS:g}", tone_bin=TONE_BIN, record=RECORD,
         amplitude=number(amplitude), minus_amplitude=number(-amplitude),
         fif=number(inputs.lo_frequency_hz + TONE_BIN * inputs.sampling_rate_hz / RECORD),
-        amplitudes={name: number(value) for name, value in noise_amplitudes(parts, period).items()},
-        noise_step=number(period / NOISE_STEPS_PER_CLOCK),
+        sigmas=sigmas, noise_step=number(grid_step), noise_delay=number(grid_delay),
         sigma_ps=f"{noise.SIGMA * 1e12:g}", clk=clk.source("vclk", "clk"), lo=lo.source("vlo", "lo"),
         c=capacitors,
         integrators=INTEGRATORS, options=options(settings), saved=SAVED,
         step=number(settings.step), stop=number(stop), max_step=number(settings.max_step),
     )
+    noise_sources(text)
+    return text
+
+
+# noise sources of a deck
+
+NOISE_FUNCTION = re.compile(r"\b(trnoise|trrandom)\s*\(([^)]*)\)", re.IGNORECASE)
+SEED = re.compile(r"^\.options?\b.*?\bseed\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def noise_sources(text: str) -> dict:
+    """The deck's trrandom sources and its seed, refused unless every source is Gaussian, all
+    share one grid and .options states the seed."""
+    sources, seeds = {}, []
+    for line in _joined(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        seed = SEED.match(line)
+        if seed:
+            seeds.append(seed.group(1))
+        for kind, arguments in NOISE_FUNCTION.findall(line):
+            if kind.lower() == "trnoise":
+                raise ProxyError(f"{fields[0]} is a trnoise source, whose draw ngspice 45 does not repeat under a seed")
+            values = [measure._spice_number(word) for word in arguments.replace(",", " ").split()]
+            if len(values) != 5 or None in values:
+                raise ProxyError(f"{fields[0]} does not give trrandom its five numbers: {arguments!r}")
+            kind_number, step, delay, sigma, mean = values
+            if kind_number != 2 or mean != 0 or not (step > 0 and delay >= 0 and sigma > 0):
+                raise ProxyError(f"{fields[0]} is not a Gaussian trrandom source of zero mean with a positive "
+                                 f"step and rms: {arguments!r}")
+            sources[fields[0]] = {"step": step, "delay": delay, "sigma": sigma}
+    if not sources:
+        return {"seed": None, "sources": sources}
+    if len(seeds) != 1 or not seeds[0].isdigit():
+        raise ProxyError(f"the deck's noise sources {sorted(sources)} need exactly one integer seed in "
+                         f".options, not {seeds}")
+    grids = {(item["step"], item["delay"]) for item in sources.values()}
+    if len(grids) != 1:
+        raise ProxyError(f"the noise sources sit on {len(grids)} grids, and ngspice stops where two grids meet")
+    return {"seed": int(seeds[0]), "sources": sources}
+
+
+# noise density where the loop takes it
+
+DENSITY_TOLERANCE_DB = 0.5
+
+
+def switch_delays(folder: Path, lo: noise.Clock, vdd: float) -> dict:
+    """Mean delay from each LO transition's middle to the mixer switches turning off and on, read
+    as lop and lon cross half the supply in a run of the proxy."""
+    vectors = measure.read_raw(Path(folder) / "proxy.raw", ("time", "v(lop)", "v(lon)"))
+    times, middle = vectors["time"], vdd / 2
+
+    def crossings(name, rising):
+        value = vectors[name]
+        above = value > middle
+        index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+        slope = (value[index + 1] - value[index]) / (times[index + 1] - times[index])
+        return times[index] + (middle - value[index]) / slope
+
+    found = {}
+    for key, parity, name, rising in (("rising_off", 0, "v(lon)", False), ("rising_on", 0, "v(lop)", True),
+                                      ("falling_off", 1, "v(lop)", False), ("falling_on", 1, "v(lon)", True)):
+        edges = lo.edges[parity::2]
+        edges = edges[edges < times[-1] - lo.period / 4]
+        moments = crossings(name, rising)
+        later = np.searchsorted(moments, edges)
+        if edges.size == 0 or np.any(later >= moments.size):
+            raise ProxyError(f"the run shows no {name} crossing after every {key.split('_')[0]} LO transition")
+        delays = moments[later] - edges
+        if not np.all(delays < lo.period / 4):
+            raise ProxyError(f"{name} crosses {delays.max():.3g} s after an LO transition, past a quarter LO period")
+        found[key] = float(np.mean(delays))
+    return found
+
+
+def commutation(lo: noise.Clock, delays: dict) -> tuple[np.ndarray, np.ndarray]:
+    """Instants at which the mixer's sign changes, and the sign from each: +1 while lop conducts,
+    -1 while lon conducts and 0 in the gap between them."""
+    times, signs = [], []
+    for index, edge in enumerate(lo.edges):
+        kind, sign = ("rising", 1.0) if index % 2 == 0 else ("falling", -1.0)
+        times += [edge + delays[f"{kind}_off"], edge + delays[f"{kind}_on"]]
+        signs += [0.0, sign]
+    return np.array(times), np.array(signs)
+
+
+def clock_means(values: np.ndarray, step: float, delay: float, period: float, clocks: int,
+                switching: tuple[np.ndarray, np.ndarray] | None = None) -> np.ndarray:
+    """Mean over each clock of a train of held samples, sample j on [delay + j step, delay + (j + 1) step)
+    and zero before delay, multiplied by the mixer's sign where switching is given (-1 before its first change)."""
+    values = np.asarray(values, dtype=float)
+    bounds = np.arange(clocks + 1) * period
+    if not delay + values.size * step >= bounds[-1]:
+        raise ProxyError(f"{values.size} samples of {step:g} s from {delay:g} s do not cover {clocks} clocks")
+    cuts = [bounds, delay + step * np.arange(values.size + 1)]
+    if switching is not None:
+        cuts.append(switching[0])
+    edges = np.unique(np.clip(np.concatenate(cuts), 0, bounds[-1]))
+    middles = (edges[:-1] + edges[1:]) / 2
+    index = np.floor((middles - delay) / step).astype(int)
+    held = np.where(index >= 0, values[np.clip(index, 0, values.size - 1)], 0.0)
+    if switching is not None:
+        times, signs = switching
+        after = np.searchsorted(times, middles, side="right") - 1
+        held = held * np.where(after >= 0, signs[np.clip(after, 0, None)], -1.0)
+    integral = np.concatenate([[0.0], np.cumsum(held * np.diff(edges))])
+    return np.diff(integral[np.searchsorted(edges, bounds)]) / period
+
+
+def in_band_density(means: np.ndarray, period: float, osr: float) -> float:
+    """One-sided density in V/sqrt(Hz) of a record of clock means over the band, DC left out."""
+    means = np.asarray(means, dtype=float)
+    band = int(means.size / (2 * osr))
+    if means.ndim != 1 or band < 16 or not np.all(np.isfinite(means)):
+        raise ProxyError(f"a record of {means.size} clock means holds fewer than 16 bins in the band")
+    power = 2 * np.abs(np.fft.rfft(means)) ** 2 * period / means.size
+    return float(math.sqrt(np.mean(power[1:band + 1])))
+
+
+def check_density(found: float, expected: float) -> float:
+    """The found density against the expected one in dB, refused past DENSITY_TOLERANCE_DB."""
+    if not (found > 0 and expected > 0):
+        raise ProxyError(f"densities {found!r} and {expected!r} must both be positive")
+    miss = 20 * math.log10(found / expected)
+    if not abs(miss) <= DENSITY_TOLERANCE_DB:
+        raise ProxyError(f"the noise reads {found:.4g} V/sqrt(Hz) in the band against {expected:.4g}, "
+                         f"{miss:+.2f} dB apart (limit {DENSITY_TOLERANCE_DB:g} dB)")
+    return miss
 
 
 # device counts
@@ -595,13 +751,193 @@ def measure_corner(inputs: spec.Spec, parts: dict, corner: kit.Corner, folder: P
     _, timing = run(text, folder)
     found = read_loop(folder, corner.vdd, period, startup, clocks)
     check_loop(found)
-    simulated = (startup + clocks + 0.5 + 0.5 / NOISE_STEPS_PER_CLOCK)
+    simulated = startup + clocks + STOP_PHASE
     return {
         "corner": corner.name, "clocks": clocks, "startup": startup, "settings": asdict(settings),
         "timing": asdict(timing), "points_per_clock": timing.accepted / simulated,
         "scaled_s": scaled(timing, clocks, startup), "record": RECORD, "budget_s": BUDGET_S,
         "loop": found, "counts": held,
     }
+
+
+# the kept run-time reference
+
+REFERENCE_FOLDER = kit.ROOT / "benches" / "reference"
+REFERENCE_DECK = REFERENCE_FOLDER / "proxy.sp"
+REFERENCE_SIZES = REFERENCE_FOLDER / "sizes.json"
+REFERENCE_TITLE = ("ifsdm_proxy_reference: timing proxy of the ifsdm top kept as the run-time reference, "
+                   "written by benches/reference/generate.py from templates/proxy.sp.j2 and "
+                   "benches/reference/sizes.json without the corner's model lines")
+KEPT = ("passives", "duty", "k", "mixer", "opamp")
+
+# kit lines that the command writes for the corner, which a timed deck must not hold itself
+MODEL_LINE = re.compile(r"^\s*(\.lib\b|\.temp\b|\.param\b.*\bvdd\s*=|\.include\b.*sky130)",
+                        re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)", re.IGNORECASE | re.MULTILINE)
+TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def reference_sizes(parts: dict) -> dict:
+    """The sizes that the reference is written from, with its record and start-up."""
+    missing = [key for key in KEPT if key not in parts]
+    if missing:
+        raise ProxyError(f"the sizes lack {missing}")
+    sizes = {"written_by": "benches/reference/generate.py", "clocks": RECORD, "startup": STARTUP,
+             "settings": asdict(REFERENCE)}
+    sizes.update({key: parts[key] for key in KEPT})
+    return sizes
+
+
+def reference_deck(inputs: spec.Spec, sizes: dict) -> str:
+    """The proxy at the reference settings, with its title and without the corner's model lines."""
+    try:
+        clocks, startup, settings = sizes["clocks"], sizes["startup"], Settings(**sizes["settings"])
+    except (KeyError, TypeError) as error:
+        raise ProxyError(f"the reference sizes lack their record, start-up or settings: {error}") from None
+    corner = kit.corner("tt")
+    text = deck(inputs, from_sizes(sizes), corner, clocks, startup, settings)
+    title, rest = text.split("\n", 1)
+    header = kit.model_header(corner)
+    if not rest.startswith(header):
+        raise ProxyError("the proxy deck does not hold the corner's model lines after its title")
+    return REFERENCE_TITLE + "\n" + rest[len(header):]
+
+
+def read_deck(path: Path) -> str:
+    """A deck to time, without the corner's model lines, its relative includes made absolute."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ProxyError(f"the deck {path} cannot be read: {error}") from None
+    lines = text.split("\n", 1)
+    if len(lines) < 2 or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise ProxyError(f"the deck {path} does not begin with a title line")
+    found = MODEL_LINE.search(text)
+    if found:
+        raise ProxyError(f"the deck {path} holds a model or corner line ({found.group(0).strip()!r}), "
+                         f"which the command writes for the corner")
+    if len(TRAN.findall(text)) != 1:
+        raise ProxyError(f"the deck {path} holds {len(TRAN.findall(text))} tran commands, not one")
+    if not re.search(r"^\s*rusage\b.*\btranpoints\b.*\btraniter\b", text, re.MULTILINE):
+        raise ProxyError(f"the deck {path} prints no rusage of tranpoints and traniter")
+    noise_sources(text)
+    folder = path.resolve().parent
+    return INCLUDE.sub(lambda match: match.group(1) + str(folder / match.group(2)), text)
+
+
+def with_models(text: str, corner: kit.Corner) -> str:
+    title, rest = text.split("\n", 1)
+    return title + "\n" + kit.model_header(corner) + rest
+
+
+def simulated_clocks(text: str, period: float) -> float:
+    stop = measure._spice_number(TRAN.search(text).group(2))
+    if stop is None or not stop > 0:
+        raise ProxyError(f"the tran command's stop time {TRAN.search(text).group(2)!r} is not a positive number")
+    return stop / period
+
+
+def figures(timing: Timing, clocks: float) -> dict:
+    """Seconds, time points per clock and Newton iterations per point of one run."""
+    if not (timing.timepoints > 0 and timing.iterations > 0):
+        raise ProxyError(f"ngspice reports {timing.timepoints} time points and {timing.iterations} iterations")
+    return {"cpu_s": round(timing.cpu_s, 2), "transient_s": round(timing.transient_s, 2), "clocks": round(clocks, 3),
+            "points_per_clock": round(timing.timepoints / clocks, 2),
+            "accepted_per_clock": round(timing.accepted / clocks, 2),
+            "iterations_per_point": round(timing.iterations / timing.timepoints, 3), "load": timing.load}
+
+
+def side_by_side(texts: dict, folder: Path, max_seconds: int) -> dict:
+    """Runs of each deck at once, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=len(texts)) as pool:
+        futures = {name: pool.submit(run, text, Path(folder) / name, max_seconds) for name, text in texts.items()}
+        return {name: future.result()[1] for name, future in futures.items()}
+
+
+def ratio(deck_path: Path, reference_path: Path, corner: kit.Corner, period: float, folder: Path,
+          max_seconds: int = 7200) -> dict:
+    """CPU time of a deck over that of the reference, run side by side at one corner."""
+    texts = {"deck": read_deck(deck_path), "reference": read_deck(reference_path)}
+    clocks = {name: simulated_clocks(text, period) for name, text in texts.items()}
+    timings = side_by_side({name: with_models(text, corner) for name, text in texts.items()}, folder, max_seconds)
+    found = {name: dict(figures(timings[name], clocks[name]), path=str(path))
+             for name, path in (("deck", deck_path), ("reference", reference_path))}
+    return {"corner": corner.name, "ratio": round(timings["deck"].cpu_s / timings["reference"].cpu_s, 3), **found}
+
+
+# the trtol study on the reference
+
+def study_deck(text: str, trtol: float, seed: int) -> str:
+    """The reference with its noise seed and its trtol option set."""
+    options = re.findall(r"^\.options .*$", text, re.MULTILINE)
+    if len(options) != 1 or not re.search(r"\bseed=\d+\b", options[0]) or "trtol" in options[0]:
+        raise ProxyError(f"the reference holds {len(options)} .options lines, not one with a seed and no trtol")
+    if not (trtol > 0 and isinstance(seed, int) and seed >= 0):
+        raise ProxyError(f"trtol {trtol!r} and seed {seed!r} do not make a run")
+    line = re.sub(r"\bseed=\d+\b", f"seed={seed}", options[0]) + f" trtol={trtol:g}"
+    return text.replace(options[0] + "\n", line + "\n", 1)
+
+
+def study_run(text: str, folder: Path, corner: kit.Corner, period: float, sizes: dict, osr: float,
+              max_seconds: int) -> dict:
+    _, timing = run(text, folder, max_seconds)
+    found = figures(timing, simulated_clocks(text, period))
+    loop = read_loop(folder, corner.vdd, period, sizes["startup"], sizes["clocks"])
+    try:
+        check_loop(loop)
+        found["loop_check"] = "passed"
+    except ProxyError as error:
+        found["loop_check"] = str(error)
+    found.update({key: round(value, 2) for key, value in record_figures(loop["bits"], sizes["k"], osr).items()})
+    return found
+
+
+def study(reference_path: Path, sizes: dict, corner: kit.Corner, period: float, osr: float, trtols, seeds,
+          folder: Path, workers: int = 4, max_seconds: int = 7200) -> dict:
+    """Points, seconds and SNDR of the reference at each trtol and noise seed, with their mean and spread."""
+    if sizes.get("clocks") != RECORD:
+        raise ProxyError(f"the study reads SNDR from a record of {RECORD} clocks, not {sizes.get('clocks')}")
+    text = with_models(read_deck(reference_path), corner)
+    cases = [(trtol, seed) for trtol in trtols for seed in seeds]
+    def one(case):
+        trtol, seed = case
+        return study_run(study_deck(text, trtol, seed), Path(folder) / f"trtol{trtol:g}_seed{seed}", corner, period,
+                         sizes, osr, max_seconds)
+
+    with ThreadPoolExecutor(max_workers=ngspice.workers(workers)) as pool:
+        done = list(pool.map(one, cases))
+    runs = [dict(trtol=trtol, seed=seed, **found) for (trtol, seed), found in zip(cases, done)]
+    return {"corner": corner.name, "runs": runs, "summary": summarise(runs)}
+
+
+STUDIED = ("points_per_clock", "accepted_per_clock", "iterations_per_point", "cpu_s", "sndr_db", "tone_dbfs")
+
+
+def summarise(runs: list[dict]) -> dict:
+    """Mean, least and greatest of each figure over the seeds of each trtol, and the loop checks passed."""
+    summary = {}
+    for trtol in dict.fromkeys(item["trtol"] for item in runs):
+        group = [item for item in runs if item["trtol"] == trtol]
+        summary[f"{trtol:g}"] = {key: {"mean": round(float(np.mean([item[key] for item in group])), 2),
+                                       "least": min(item[key] for item in group),
+                                       "greatest": max(item[key] for item in group)} for key in STUDIED}
+        summary[f"{trtol:g}"]["runs"] = len(group)
+        summary[f"{trtol:g}"]["loop_checks_passed"] = sum(item["loop_check"] == "passed" for item in group)
+    return summary
+
+
+def read_sizes(path: Path) -> dict:
+    try:
+        sizes = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ProxyError(f"the reference sizes {path} cannot be read: {error}") from None
+    if not isinstance(sizes, dict):
+        raise ProxyError(f"the reference sizes {path} are not a table")
+    missing = [key for key in KEPT + ("clocks", "startup", "settings") if key not in sizes]
+    if missing:
+        raise ProxyError(f"the reference sizes {path} lack {missing}")
+    return sizes
 
 
 def main(argv=None) -> int:
@@ -612,20 +948,37 @@ def main(argv=None) -> int:
     parser.add_argument("--startup", type=int, default=STARTUP)
     parser.add_argument("--build", type=Path, default=kit.ROOT / "build")
     parser.add_argument("--design", type=Path, default=kit.ROOT / "designs" / "ifsdm.toml")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--ratio", type=Path, metavar="DECK", help="time DECK and the reference side by side")
+    mode.add_argument("--trtol", type=float, nargs="+", help="run the reference at each trtol and seed")
+    parser.add_argument("--reference", type=Path, default=REFERENCE_DECK)
+    parser.add_argument("--seeds", type=int, nargs="+", default=[NOISE_SEED])
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--max-seconds", type=int, default=7200)
     args = parser.parse_args(argv)
 
     try:
         inputs = spec.load(args.design)
-        parts = from_build(args.build)
         corner = kit.corner(args.corner)
-        folder = args.build / "proxy" / f"{corner.name}_{args.lever}_{args.clocks}"
-        found = measure_corner(inputs, parts, corner, folder, args.clocks, args.startup, LEVERS[args.lever])
+        period = 1 / inputs.sampling_rate_hz
+        if args.ratio:
+            folder = args.build / "proxy" / f"ratio_{corner.name}"
+            found = ratio(args.ratio, args.reference, corner, period, folder, args.max_seconds)
+        elif args.trtol:
+            folder = args.build / "proxy" / f"trtol_{corner.name}"
+            sizes = read_sizes(args.reference.with_name("sizes.json"))
+            found = study(args.reference, sizes, corner, period, inputs.osr, args.trtol, args.seeds, folder,
+                          args.workers, args.max_seconds)
+        else:
+            parts = from_build(args.build)
+            folder = args.build / "proxy" / f"{corner.name}_{args.lever}_{args.clocks}"
+            found = measure_corner(inputs, parts, corner, folder, args.clocks, args.startup, LEVERS[args.lever])
+            found["lever"] = args.lever
+            if args.clocks == RECORD:
+                found["loop"].update(record_figures(found["loop"]["bits"], parts["k"], inputs.osr))
     except (ProxyError, spec.SpecError, kit.KitError, ngspice.SimulationError, measure.MeasureError) as error:
         print(f"jolif.proxy: {error}", file=sys.stderr)
         return 2
-    found["lever"] = args.lever
-    if args.clocks == RECORD:
-        found["loop"].update(record_figures(found["loop"]["bits"], parts["k"], inputs.osr))
     (folder / "result.json").write_text(json.dumps(found, indent=2) + "\n")
     print(json.dumps(found, indent=2))
     return 0

@@ -140,20 +140,20 @@ vrefn refn 0 {{ refn }}
 iref ibias 0 {{ ibias }}
 
 * IF input, {{ level_dbfs }} dBFS on bin {{ tone_bin }} of {{ record }} clocks above the LO
-vip ips 0 sin({{ vcm }} {{ amplitude }} {{ fif }})
+vip {{ "inp" if behind else "ips" }} 0 sin({{ vcm }} {{ amplitude }} {{ fif }})
 vin inn 0 sin({{ vcm }} {{ minus_amplitude }} {{ fif }})
 
-* noise, one source for each noisy pair, in series with one arm
-vnin inp ips dc 0 {% if noise %}trnoise({{ amplitudes.input }} {{ noise_step }} 0 0){% endif %}
-vndac dps dp dc 0 {% if noise %}trnoise({{ amplitudes.dac }} {{ noise_step }} 0 0){% endif %}
-vnop g1q g1n dc 0 {% if noise %}trnoise({{ amplitudes.opamp1 }} {{ noise_step }} 0 0){% endif %}
+* noise, one source for each noisy pair, in series with one arm, drawn from the seed of .options
+vnin {{ "mxp g1p" if behind else "inp ips" }} dc 0 {% if noise %}trrandom(2 {{ noise_step }} {{ noise_delay }} {{ sigmas.input }} 0){% endif %}
+vndac dps dp dc 0 {% if noise %}trrandom(2 {{ noise_step }} {{ noise_delay }} {{ sigmas.dac }} 0){% endif %}
+vnop g1q g1n dc 0 {% if noise %}trrandom(2 {{ noise_step }} {{ noise_delay }} {{ sigmas.opamp1 }} 0){% endif %}
 
 * jittered clocks, {{ sigma_ps }} ps rms on every edge
 {{ clk }}{{ lo }}
 
 * LO driver and mixer
 xlo lo lop lon vdd vss ifsdm_lo_driver
-xmix inp inn lop lon g1p g1n vss ifsdm_mixer
+xmix inp inn lop lon {{ "mxp" if behind else "g1p" }} g1n vss ifsdm_mixer
 
 * first integrator, where outp of opamp 1 follows its inp
 xrdp dps g1p vss {{ body.rdac }}

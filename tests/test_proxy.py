@@ -59,27 +59,101 @@ def test_every_resistor_arm_is_one_body(text):
 
 
 def test_noise_sources_one_per_pair_with_a_fixed_seed(text):
-    sources = instances(text, r"^v\S+ .*trnoise\(")
+    sources = instances(text, r"^v\S+ .*trrandom\(")
     assert sorted(fields[0] for fields in sources) == ["vndac", "vnin", "vnop"]
     for fields in sources:
-        amplitude, step, alpha, flicker = re.search(r"trnoise\(([^)]*)\)", " ".join(fields)).group(1).split()
-        assert float(amplitude) > 0 and float(alpha) == 0 and float(flicker) == 0
-        assert float(step) == pytest.approx(PERIOD / proxy.NOISE_STEPS_PER_CLOCK, rel=1e-8)
+        kind, step, delay, sigma, mean = re.search(r"trrandom\(([^)]*)\)", " ".join(fields)).group(1).split()
+        assert int(kind) == 2 and float(sigma) > 0 and float(mean) == 0 and float(delay) == 0
+        assert float(step) == pytest.approx(PERIOD / 4, rel=1e-8)
+    assert "trnoise" not in text
     options = instances(text, r"^\.options ")
     assert len(options) == 1 and f"seed={proxy.NOISE_SEED}" in options[0]
+    assert proxy.noise_sources(text)["seed"] == proxy.NOISE_SEED
 
 
-def test_noise_amplitudes_hold_their_densities(text, parts):
-    # one-sided density over a sample every Ts/4, so the rms of a sample is density / sqrt(Ts/2)
-    step = PERIOD / 4
-    expected = {
+def expected_sigmas(parts, step):
+    # one-sided density N over samples held for T, so the rms of a sample is N / sqrt(2 T)
+    return {
         "vnin": math.sqrt(8 * 1.380649e-23 * 300.15 * parts["mixer"]["noise_resistance"] / (2 * step)),
         "vndac": math.sqrt(8 * 1.380649e-23 * 300.15 * parts["passives"]["values"]["rdac"] / (2 * step)),
         "vnop": 13e-9 / math.sqrt(2 * step),
     }
-    for fields in instances(text, r"^v\S+ .*trnoise\("):
-        amplitude = float(re.search(r"trnoise\((\S+)", " ".join(fields)).group(1))
-        assert amplitude == pytest.approx(expected[fields[0]], rel=1e-8)
+
+
+def test_noise_amplitudes_hold_their_densities(text, parts):
+    expected = expected_sigmas(parts, PERIOD / 4)
+    found = proxy.noise_sources(text)["sources"]
+    assert set(found) == set(expected)
+    for name, item in found.items():
+        assert item["sigma"] == pytest.approx(expected[name], rel=1e-8)
+
+
+def test_clock_grid_takes_the_input_noise_behind_the_mixer(inputs, parts):
+    text = proxy.deck(inputs, parts, kit.corner("tt"), settings=proxy.LEVERS["clock_noise"])
+    assert "\nvip inp 0 sin(" in text and "\nxmix inp inn lop lon mxp g1n vss ifsdm_mixer\n" in text
+    assert re.search(r"^vnin mxp g1p dc 0 trrandom\(", text, re.MULTILINE)
+    found = proxy.noise_sources(text)["sources"]
+    expected = expected_sigmas(parts, PERIOD)
+    for name, item in found.items():
+        assert item["step"] == pytest.approx(PERIOD, rel=1e-8)
+        assert item["delay"] == pytest.approx(0.75 * PERIOD, rel=1e-8)
+        assert item["sigma"] == pytest.approx(expected[name], rel=1e-8)
+    proxy.check_counts(proxy.counts(text))
+
+    # the grid changes a quarter clock after the rising clock edges and an eighth clock before the stop
+    total = proxy.STARTUP + proxy.CLOCKS
+    stop = float(re.search(r"^tran \S+ (\S+)", text, re.MULTILINE).group(1))
+    assert stop == pytest.approx((total + 0.625) * PERIOD, rel=1e-8)
+
+
+@pytest.mark.parametrize("density, step", [(0.0, 1e-9), (-1e-9, 1e-9), (1e-9, 0.0), (1e-9, -1e-9)])
+def test_held_sigma_refuses_what_is_not_positive(density, step):
+    with pytest.raises(proxy.ProxyError):
+        proxy.held_sigma(density, step)
+
+
+SOURCES = """noise sources
+.options reltol=1e-3
++ seed=3
+va a 0 dc 0 trrandom(2 10n 0 1m 0)
+vb b 0 dc 0 trrandom(2 10n 0 2m 0)
+.end
+"""
+
+
+def test_noise_sources_read_with_a_continued_options_line():
+    found = proxy.noise_sources(SOURCES)
+    assert found["seed"] == 3
+    assert found["sources"] == {"va": {"step": 1e-8, "delay": 0.0, "sigma": 1e-3},
+                                "vb": {"step": 1e-8, "delay": 0.0, "sigma": 2e-3}}
+    assert proxy.noise_sources("no noise\nr1 a 0 1k\n.end\n") == {"seed": None, "sources": {}}
+
+
+@pytest.mark.parametrize("change, words", [
+    (("+ seed=3\n", ""), "seed"),
+    (("+ seed=3\n", "+ seed=three\n"), "seed"),
+    (("+ seed=3\n", "+ seed=3\n.options seed=4\n"), "seed"),
+    (("trrandom(2 10n 0 2m 0)", "trnoise(2m 10n 0 0)"), "trnoise"),
+    (("trrandom(2 10n 0 2m 0)", "trrandom(1 10n 0 2m 0)"), "Gaussian"),
+    (("trrandom(2 10n 0 2m 0)", "trrandom(2 10n 0 2m 1m)"), "Gaussian"),
+    (("trrandom(2 10n 0 2m 0)", "trrandom(2 10n 0 0 0)"), "Gaussian"),
+    (("trrandom(2 10n 0 2m 0)", "trrandom(2 10n 0 2m)"), "five numbers"),
+    (("trrandom(2 10n 0 2m 0)", "trrandom(2 10n 0 2q 0)"), "five numbers"),
+    (("trrandom(2 10n 0 2m 0)", "trrandom(2 40n 0 2m 0)"), "grids"),
+    (("trrandom(2 10n 0 2m 0)", "trrandom(2 10n 5n 2m 0)"), "grids"),
+])
+def test_noise_sources_refused(change, words):
+    with pytest.raises(proxy.ProxyError, match=words):
+        proxy.noise_sources(SOURCES.replace(*change))
+
+
+def test_no_bench_or_template_holds_trnoise():
+    decks = sorted((kit.ROOT / "benches").rglob("*.sp"))
+    assert kit.ROOT / "benches" / "reference" / "proxy.sp" in decks
+    for path in decks + sorted((kit.ROOT / "templates").glob("*.j2")):
+        assert "trnoise" not in path.read_text().lower(), path
+    for path in decks:
+        proxy.noise_sources(path.read_text())
 
 
 def test_clocks_are_the_jittered_sources(text):
@@ -137,7 +211,7 @@ def test_plain_resistors_keep_every_arm_at_the_corner_value(inputs, parts):
 
 def test_without_noise_no_source_is_left(inputs, parts):
     text = proxy.deck(inputs, parts, kit.corner("tt"), settings=proxy.LEVERS["no_noise"])
-    assert "trnoise" not in text
+    assert "trrandom" not in text and "trnoise" not in text
     assert len(instances(text, r"^vn(in|dac|op) ")) == 3
 
 
@@ -157,7 +231,7 @@ def test_startup_refused(inputs, parts, startup):
 
 @pytest.mark.parametrize("change", [{"method": "euler"}, {"solver": "umfpack"}, {"reltol": 0.0}, {"reltol": 1.0},
                                     {"step": 0.0}, {"step": 1e-9, "max_step": 0.5e-9}, {"reference": "none"},
-                                    {"resistors": "ideal"}])
+                                    {"resistors": "ideal"}, {"noise": "white"}, {"noise": True}])
 def test_settings_refused(inputs, parts, change):
     with pytest.raises(proxy.ProxyError):
         proxy.deck(inputs, parts, kit.corner("tt"), settings=dataclasses.replace(proxy.BASELINE, **change))
