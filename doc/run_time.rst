@@ -158,7 +158,7 @@ A source ahead of the mixer is commutated with the IF current. A sample held acr
 
 On the quarter grid the instants at 0, Ts/4 and Ts/2 of each clock fall inside the 100 ps ramps of ``clk`` and ``lo``, 30 to 51 ps from the nearest PWL corner, because the corners carry the jitter of their edges. The instant at 3Ts/4 lies more than 9 ns from any corner. No instant lands on a corner, so each is a break point of its own, and the grid adds 17.8 accepted points a clock, about 4.5 a sample change. The clock grid changes once a clock at 3Ts/4, where no edge falls, and adds 2.9 points a clock. An exact landing on an existing break point cannot be written, because the edges are jittered and two instants that meet in ngspice's arithmetic stop the run (above). The clock grid holds its samples across the LO transitions, so it takes the input resistors' noise behind the mixer, where the loop takes it without commutation.
 
-``tests/test_proxy_noise.py`` draws the reference's three sources for 131072 clocks (1024 bins in the band) in ngspice, integrates each over every clock where the loop takes it, and reads its density in the band. The input source is commutated at the switch instants of a short proxy run at tt, where the switches open 0.2 to 0.3 ns and close 0.5 to 0.6 ns after the middle of an LO transition. Each source reads within 0.5 dB of its density, a source at twice or half its rms fails, and the input source held for a clock from the falling clock edge reads between 5.5 and 7 dB low. Two runs of the proxy with one seed give the same bitstream and the same waveforms to the last digit, and another seed moves the states.
+``tests/test_proxy_noise.py`` draws the reference's three sources for 131072 clocks (1024 bins in the band) in ngspice, integrates each over every clock where the loop takes it, and reads its density in the band. The input source is commutated at the switch instants of a short proxy run at tt, where the switches open 0.2 to 0.3 ns and close 0.5 to 0.6 ns after the middle of an LO transition. Each source reads within 0.5 dB of its density, a source at twice or half its rms fails, and the input source held for a clock from the falling clock edge reads between 5.5 and 7 dB low. The same holds for the sources of the clock grid behind the mixer, while the input source of that grid, commutated as if it sat ahead of the mixer, reads more than 20 dB low, because each of its samples is held across an LO transition near its middle. Two runs of the proxy with one seed give the same bitstream and the same waveforms to the last digit, and another seed moves the states.
 
 The reference
 -------------

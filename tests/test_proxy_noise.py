@@ -198,7 +198,8 @@ def source_samples(text, folder, clocks):
     vectors = read_binary_raw(folder / "noise.raw")
 
     # one sample a grid step, read in the middle of its hold, where interp needs no neighbour
-    middles = grid["delay"] + (np.arange(int(clocks * PERIOD / grid["step"]) + 1) + 0.5) * grid["step"]
+    count = int((clocks * PERIOD - grid["delay"]) / grid["step"]) + 1
+    middles = grid["delay"] + (np.arange(count) + 0.5) * grid["step"]
     index = np.searchsorted(vectors["time"], middles - eighth / 4)
     assert np.allclose(vectors["time"][index], middles, rtol=0, atol=1e-12)
     return grid, {name: vectors[f"v(n{number})"][index] for number, name in enumerate(found["sources"])}
@@ -252,6 +253,27 @@ def test_input_noise_held_a_clock_ahead_of_the_mixer_reads_6_db_low(densities):
     assert -7.0 < miss < -5.5
     with pytest.raises(proxy.ProxyError, match="dB apart"):
         proxy.check_density(found, densities["expected"]["vnin"])
+
+
+@pytest.fixture(scope="module")
+def clock_grid(inputs, parts, densities, tmp_path_factory):
+    text = proxy.deck(inputs, parts, kit.corner("tt"), clocks=SHORT, startup=0, settings=proxy.LEVERS["clock_noise"])
+    grid, samples = source_samples(text, tmp_path_factory.mktemp("clock_grid"), DENSITY_CLOCKS)
+    return dict(densities, grid=grid, samples=samples)
+
+
+@pytest.mark.parametrize("name", ["vnin", "vndac", "vnop"])
+def test_density_on_the_clock_grid_behind_the_mixer(clock_grid, name):
+    assert (clock_grid["grid"]["step"], clock_grid["grid"]["delay"]) == pytest.approx((PERIOD, 0.75 * PERIOD))
+    proxy.check_density(density(clock_grid, name, switching=False), clock_grid["expected"][name])
+
+
+def test_clock_grid_ahead_of_the_mixer_fails(clock_grid):
+    # each sample is held across an LO transition near its middle, so commutation nearly cancels it
+    found = density(clock_grid, "vnin", switching=True)
+    assert 20 * math.log10(found / clock_grid["expected"]["vnin"]) < -20
+    with pytest.raises(proxy.ProxyError, match="dB apart"):
+        proxy.check_density(found, clock_grid["expected"]["vnin"])
 
 
 @pytest.mark.parametrize("found, expected", [(1.0, 10 ** (0.5 / 20) * 0.9999), (1.0, 10 ** (-0.5 / 20) * 1.0001)])
