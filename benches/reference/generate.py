@@ -1,4 +1,4 @@
-"""Writes the run-time reference: sizes.json from the build with --sizes-from-build, and proxy.sp from sizes.json."""
+"""Writes the run-time reference, sizes.json from the build with --sizes-from-build and proxy.sp from sizes.json."""
 import argparse
 import json
 import sys
