@@ -300,7 +300,7 @@ calculations on the cell as it then stood (w = 4.05 um, one finger).
      - A switch drawn without its guard ring passed sign-off, and the layout
        tests caught it only on synthetic sizes.
      - low
-     - ``jolif/guard_rings.py`` finds every MOS device of the built GDS and
+     - ``jolif/layout/guard_rings.py`` finds every MOS device of the built GDS and
        asks for a closed tap ring of its type around it, and CI runs it on the
        built mixer with one ring per switch.
      - ``tests/test_guard_rings.py``: drawn cases with a gap, a nick, the

@@ -160,7 +160,7 @@ The cell is listed in ``signoff/ifsdm.toml`` with its ports. After ``make build`
    figures: ifsdm_mixer.area_um2=518.31 ifsdm_opamp1.area_um2=4541.2 ifsdm_int1.area_um2=33292
    SIGNOFF PARTIAL ifsdm (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
 
-LVS matches 52 devices and 15 ports of ``ifsdm_int1``. The DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. ``build/venv/bin/python -m jolif.guard_rings build/gds/ifsdm_int1.gds ifsdm_int1 --each``, which ``.ci/run`` runs, printed ``guard_rings: 43 of 43 devices in ifsdm_int1 ringed``.
+LVS matches 52 devices and 15 ports of ``ifsdm_int1``. The DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. ``build/venv/bin/python -m jolif.layout.guard_rings build/gds/ifsdm_int1.gds ifsdm_int1 --each``, which ``.ci/run`` runs, printed ``guard_rings: 43 of 43 devices in ifsdm_int1 ringed``.
 
 In the extracted netlist (``build/signoff/ifsdm/netlists/ifsdm_int1.spice``) of the cell with the earlier 8.19 pF capacitors (units of 11.165 um), ``sump`` carries 576 fF of wiring capacitance and ``sumn`` 593 fF, against 58 fF at each input of the opamp alone. Of this, 365 fF runs from each capacitor's top plate to its own bottom plate, which adds 4.5 % to C1 as extracted and which Magic reports for a single MiM of the same area as well. The two summing nodes are 79 fF apart, mostly between the two top plates in the array. To ``vss`` ``sumn`` carries 70 fF and ``sump`` 53 fF. The capacitor on ``sumn`` has the array's two outer channels next to the dummies, which gives it about 15 fF more to them, and the rest of the difference was not traced. A further 18 fF on each side couples the met4 drop over the input pair to the drain node of that side's pair device (``sump`` to ``xn``, ``sumn`` to ``xp``), and 38 fF each to the pair's tail. No simulation of the extracted cell is run yet, and wire resistance is not extracted.
 

@@ -73,7 +73,7 @@ The first three spacings were also tried smaller on the throw-away cells below. 
 Sizes
 ~~~~~
 
-``mim_array_sizes(capacitance, columns, rows)`` returns the unit side on the 5 nm grid whose units come nearest to the capacitance per capacitor at tt, from the kit's model C = 2 fF/um2 x (w + 0.15 um)(l + 0.15 um), with the unit count, the dummy count and the capacitance that the side gives. It refuses a side below the kit's 2 um.
+``mim_array_sizes(capacitance, columns, rows)`` in ``jolif/geometry.py`` returns the unit side on the 5 nm grid whose units come nearest to the capacitance per capacitor at tt, from the kit's model C = 2 fF/um2 x (w + 0.15 um)(l + 0.15 um), with the unit count, the dummy count and the capacitance that the side gives. It refuses a side below the kit's 2 um.
 
 For 8.19365 pF per side, the first integrator's capacitor when the array was drawn and proved, an array of 8 by 8 units gives:
 
@@ -100,7 +100,7 @@ Two single capacitors of 63.855 um take 4113.3 um2 each, so the array with its d
 Schematic
 ~~~~~~~~~
 
-``mim_array_lines(prefix, side, columns, rows, nets)`` writes one instance with ``m`` for each capacitor and one for the dummies, the top plate first as in opamp 1 (``xcc1 zp outp``). ``nets`` maps each pin of the table above to its net. For the first integrator::
+``mim_array_lines(prefix, side, columns, rows, nets)`` in ``jolif/geometry.py`` writes one instance with ``m`` for each capacitor and one for the dummies, the top plate first as in opamp 1 (``xcc1 zp outp``). ``nets`` maps each pin of the table above to its net. For the first integrator::
 
    xc1a zp outp sky130_fd_pr__cap_mim_m3_1 w=11.165 l=11.165 m=32
    xc1b zn outn sky130_fd_pr__cap_mim_m3_1 w=11.165 l=11.165 m=32

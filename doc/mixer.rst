@@ -55,7 +55,7 @@ Both the switch's own term and the whole cell must meet each bound. The switch a
 
 The width search scales one swept finger of 5 um to each trial width, because the single-finger law scales with width, so each corner is swept once for the whole search. The chosen width is then swept directly, with its own finger count, and stepped up until the direct law meets both bounds. At the chosen width of 6.15 um (two fingers of 3.075 um) the scaled law reads Ron 2.8 %, 3.4 % and 3.1 % below the direct one at tt, ss_hot and ff_cold and the switch terms within 0.85 dB, in a run of ``mixer.scaled_estimates`` against the build's estimates that is not kept. ``tests/test_mixer.py::test_scaled_law_against_a_direct_sweep`` holds them to 3 % and 1 dB, so it is a listed miss (``miss:test:scaled_law_against_a_direct_sweep``); the direct sweep sets the width. Every estimate takes its sizes from the sizing output it describes, and the sizing output records the values its estimates were made for, so ``mixer.check`` refuses sizes changed after sizing.
 
-The schematic switches carry the drain and source areas and perimeters that the layout draws (``nfet_junctions`` in ``jolif/layout/primitives.py``), the same figures that the extraction reports. Without them the schematic's ``ap`` and ``an`` nodes hold almost no capacitance while both switches are off in the LO gap, and ngspice's time step stalled at the end of an LO edge at tt with the present switch.
+The schematic switches carry the drain and source areas and perimeters that the layout draws (``nfet_junctions`` in ``jolif/geometry.py``), the same figures that the extraction reports. Without them the schematic's ``ap`` and ``an`` nodes hold almost no capacitance while both switches are off in the LO gap, and ngspice's time step stalled at the end of an LO edge at tt with the present switch.
 
 HD3 and IM3 estimate
 --------------------

@@ -98,7 +98,7 @@ Sizes from ``make build`` (``build/opamp1/sizing.json``):
    * - xcc1, xcc2
      - MiM, 18.24 um by 18.24 um, 0.67 pF
 
-The first stage carries 22.5 uA per side and each output branch 138.9 uA, for a peak output current of 97.2 uA at ff_cold. The layout (``jolif/layout/opamp1.py``) is 110.09 um by 41.25 um, 4541.2 um2 from its bounding box, with every transistor in its own tap ring and the input pair side by side in one n-well at ``tail``. It is clean in signoff's DRC, LVS and extraction, and ``python -m jolif.guard_rings`` finds a closed ring of the right type around each of its 19 transistors.
+The first stage carries 22.5 uA per side and each output branch 138.9 uA, for a peak output current of 97.2 uA at ff_cold. The layout (``jolif/layout/opamp1.py``) is 110.09 um by 41.25 um, 4541.2 um2 from its bounding box, with every transistor in its own tap ring and the input pair side by side in one n-well at ``tail``. It is clean in signoff's DRC, LVS and extraction, and ``python -m jolif.layout.guard_rings`` finds a closed ring of the right type around each of its 19 transistors.
 
 Checks
 ------

@@ -8,6 +8,7 @@ import numpy as np
 
 from jolif import kit, measure, mixer, netlist, ngspice, opamp1, peak, sizing
 from jolif import ntf as ntfs
+from jolif.geometry import mim_capacitance
 from jolif.measure import MeasureError
 from jolif.mixer import MixerError
 
@@ -76,8 +77,8 @@ def corner_model(sizes_mixer: dict, sizes_opamp: dict, corner: kit.Corner) -> Co
     surroundings = sizes_opamp["loop"]
     point = opamp1.operating_point(netlist.opamp1_cell(sizes_opamp), corner, sizes_opamp, resistance)
     side = sizing.mim_side(surroundings["c1"])
-    integration = sizing.mim_capacitance(corner, side, side)
-    miller = sizing.mim_capacitance(corner, sizes_opamp["miller"]["w"], sizes_opamp["miller"]["l"])
+    integration = mim_capacitance(corner, side, side)
+    miller = mim_capacitance(corner, sizes_opamp["miller"]["w"], sizes_opamp["miller"]["l"])
     dac = sizing.scaled_to(surroundings, resistance, "rdac")
     next_stage = 1 / sizing.scaled_to(surroundings, resistance, "r2")
     capacitance, conductance = opamp1.half_circuit(point, integration, miller, surroundings["load"], next_stage)

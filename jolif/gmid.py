@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from jolif import kit, ngspice
+from jolif.errors import JolifError
 
 # bump when the sweep or the tabulation changes: every cached table is then made again
 FORMAT = 1
@@ -86,7 +87,7 @@ CHECK_POINTS = (
 )
 
 
-class GmidError(RuntimeError):
+class GmidError(JolifError):
     pass
 
 

@@ -2,10 +2,10 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 
 from jolif import kit, mixer, ngspice, rules, sizing
+from jolif.errors import JolifError
+from jolif.geometry import GRID_UM, MIM_MODEL, finger_count, mim_array_lines, mim_array_sizes, mos_parameters
 from jolif.gmid import NFET, PFET
-from jolif.layout.primitives import MIM_MODEL, mim_array_lines, mim_array_sizes, nfet_junctions
 
-GRID_UM = 0.005
 SWITCH_L_UM = 0.5
 DRIVER_L_UM = 0.5
 FINGER_W_MAX_UM = 5.0
@@ -36,7 +36,7 @@ CONTROLS = ("up", "down", "zero")
 PORTS = ("inp", "inn", "lop", "lon", "up", "down", "zero", "outp", "outn", "refp", "refn", "vcm", "ibias", "vdd", "vss")
 
 
-class Int1Error(RuntimeError):
+class Int1Error(JolifError):
     pass
 
 
@@ -96,7 +96,7 @@ def switch_size(width: float) -> dict:
     """The width in fingers of at most FINGER_W_MAX_UM, each on the grid, rounded up."""
     if not (math.isfinite(width) and width > 0):
         raise Int1Error(f"switch width {width!r} is not a positive length")
-    count = max(1, math.ceil(width / FINGER_W_MAX_UM - 1e-9))
+    count = finger_count(width, FINGER_W_MAX_UM)
     finger = max(snap_up(width / count), rules.MOS_W_MIN_NM / 1000)
     return {"w": round(count * finger, 3), "l": SWITCH_L_UM, "nf": count}
 
@@ -201,15 +201,8 @@ def driver_widths() -> list[float]:
     return [snap_up(least * DRIVER_GROWTH ** step) for step in range(DRIVER_STEPS)]
 
 
-def parameters(size: dict) -> str:
-    """w, l, nf and the drawn junctions of a device, as the schematic writes them."""
-    junctions = nfet_junctions(size["w"], size["nf"])
-    return (f"w={size['w']:g} l={size['l']:g} nf={size['nf']} "
-            + " ".join(f"{key}={round(value, 6):g}" for key, value in junctions.items()))
-
-
 def device_line(item: Mos, size: dict) -> str:
-    return f"{item.name} {item.drain} {item.gate} {item.source} {item.body} {model(item.role)} {parameters(size)}"
+    return f"{item.name} {item.drain} {item.gate} {item.source} {item.body} {model(item.role)} {mos_parameters(size)}"
 
 
 def edge_deck(corner: kit.Corner, sizes: dict, period: float, rdac: dict, source: dict) -> str:
@@ -350,7 +343,7 @@ def netlist_devices(sizes: dict) -> list[dict]:
     found = []
     for item in DEVICES:
         found.append({"name": item.name, "nodes": [item.drain, item.gate, item.source, item.body],
-                      "model": model(item.role), "params": parameters(sizes["devices"][item.role])})
+                      "model": model(item.role), "params": mos_parameters(sizes["devices"][item.role])})
     return found
 
 

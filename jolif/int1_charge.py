@@ -4,12 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from jolif import charge_errors, kit, measure, netlist, peak, sizing
+from jolif import charge_errors, kit, measure, peak, sizing, spice
+from jolif.geometry import MIM_MODEL, mim_capacitance
 from jolif.measure import MeasureError
 from jolif.mixer import MixerError
 
 CELL = "ifsdm_int1"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # a few clocks per case: every transition meets pulses of both signs once
 CLOCKS = 4
@@ -42,13 +42,13 @@ def capacitances(text: str, corner: kit.Corner, cell: str = CELL) -> dict:
     for statement in body:
         fields = statement.split()
         name = fields[0].lower()
-        if name.startswith("x") and len(fields) >= 4 and fields[3].lower() == MIM:
+        if name.startswith("x") and len(fields) >= 4 and fields[3].lower() == MIM_MODEL:
             nodes = (fields[1], fields[2])
             params = device_params(fields[4:], statement)
             if "w" not in params or "l" not in params:
                 raise MixerError(f"the MiM device {fields[0]} has no w or l")
             count = params.get("m", 1.0)
-            value = count * sizing.mim_capacitance(corner, params["w"], params["l"])
+            value = count * mim_capacitance(corner, params["w"], params["l"])
             mim = True
         elif name.startswith("c") and len(fields) >= 4:
             nodes = (fields[1], fields[2])
@@ -115,9 +115,9 @@ def deck(spec, sizes_mixer: dict, sizes_opamp: dict, corner: kit.Corner, gaps: t
                                    clocks, skip)
     period, surroundings, duty, vcm = drive["period"], drive["surroundings"], drive["duty"], drive["vcm"]
     lop, lon, up, down, zero = (drive[name] for name in ("lop", "lon", "up", "down", "zero"))
-    number = netlist.number
+    number = spice.number
     pwl = charge_errors.pwl
-    return netlist.environment().get_template("int1_charge.sp.j2").render(
+    return spice.environment().get_template("int1_charge.sp.j2").render(
         header=Path(header).resolve(), cells=Path(cells).resolve(),
         fclk=number(spec.sampling_rate_hz), nclk=clocks, nskip=skip, duty=number(duty),
         lo_phase=number(charge_errors.LO_PHASE), qpulse=number(drive["qpulse"]), vcm=number(vcm),

@@ -3,6 +3,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jolif.errors import JolifError
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ifsdm.limits.toml"
 
@@ -18,7 +20,7 @@ MODEL_FILES = [
 RC_NAMES = {"nom": "typical", "high": "high", "low": "low"}
 
 
-class KitError(RuntimeError):
+class KitError(JolifError):
     pass
 
 

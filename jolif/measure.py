@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jolif.errors import JolifError
+
 # a tone off its bin by d puts |W(2 - d)|**2 = (N d / 12)**2 into bin k + 2
 # under the hann window, against 3 N**2 / 8 summed over the three tone bins,
 # so the ratio is d**2 / 54 and an offset of 0.001 bin reads -77.3 dB
@@ -31,7 +33,7 @@ SPICE_NUMBER = re.compile(
 )
 
 
-class MeasureError(ValueError):
+class MeasureError(JolifError, ValueError):
     pass
 
 

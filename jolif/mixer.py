@@ -9,8 +9,8 @@ import numpy as np
 from scipy.linalg import expm
 
 from jolif import kit, ngspice, rules
-
-GRID_UM = 0.005
+from jolif.errors import JolifError
+from jolif.geometry import finger_count, snap
 
 # HD3 estimate must stay this far below the specification's limit
 MARGIN_DB = 10.0
@@ -49,7 +49,7 @@ PHASE_POINTS = 256
 NUMERIC_FLOOR = 1e-10
 
 
-class MixerError(RuntimeError):
+class MixerError(JolifError):
     pass
 
 
@@ -58,10 +58,6 @@ def hd3_limit_db(limits=kit.LIMITS) -> float:
     if found is None:
         raise MixerError(f"{limits} has no mixer_hd3 row")
     return found
-
-
-def snap(value: float) -> float:
-    return round(round(value / GRID_UM) * GRID_UM, 3)
 
 
 # switch law
@@ -346,7 +342,7 @@ def length_for(tag: str, target: float, typical: kit.Corner) -> float:
 
 
 def fingers(width: float) -> int:
-    return max(1, math.ceil(width / FINGER_W_MAX_UM - 1e-9))
+    return finger_count(width, FINGER_W_MAX_UM)
 
 
 def step_width(step: int) -> float:

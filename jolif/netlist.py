@@ -1,11 +1,8 @@
 from pathlib import Path
 
-import jinja2
-
-from jolif import int1, kit, sizing
-from jolif.layout.primitives import nfet_junctions
-
-TEMPLATES = kit.ROOT / "templates"
+from jolif import int1, sizing
+from jolif.geometry import nfet_junctions
+from jolif.spice import environment, number
 
 # tone on bin 4 of the record, 100 kHz, in band
 HD3_CLOCKS = 1024
@@ -18,15 +15,6 @@ LO_EDGE = 20e-12
 LO_GAP = 20e-12
 
 HD3_MAX_STEP = 0.5e-9
-
-
-def environment() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True)
-
-
-def number(value: float) -> str:
-    return f"{value:.9g}"
 
 
 def mixer_cell(sizes: dict) -> str:

@@ -4,8 +4,10 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from jolif.errors import JolifError
 
-class SimulationError(RuntimeError):
+
+class SimulationError(JolifError):
     pass
 
 

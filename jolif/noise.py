@@ -8,9 +8,10 @@ import numpy as np
 
 from jolif import loop, measure
 from jolif import ntf as ntfs
+from jolif.errors import JolifError
 
 
-class NoiseError(ValueError):
+class NoiseError(JolifError, ValueError):
     pass
 
 

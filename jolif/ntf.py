@@ -6,9 +6,10 @@ import numpy as np
 from scipy import signal
 
 from jolif import measure
+from jolif.errors import JolifError
 
 
-class NtfError(RuntimeError):
+class NtfError(JolifError):
     pass
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from jolif import kit, measure, ngspice, sizing
+from jolif.errors import JolifError
 
 BOLTZMANN = 1.380649e-23
 
@@ -22,7 +23,7 @@ TABLE_VDS_MAX = 2.2
 NOISE_HZ = 100e3
 
 
-class OpampError(RuntimeError):
+class OpampError(JolifError):
     pass
 
 

@@ -14,10 +14,11 @@ from pathlib import Path
 import numpy as np
 
 from jolif import kit, measure, mixer, netlist, ngspice, noise, rules, sizing, spec
-from jolif.layout.primitives import nfet_junctions
+from jolif.errors import JolifError
+from jolif.geometry import nfet_junctions
 
 
-class ProxyError(RuntimeError):
+class ProxyError(JolifError):
     pass
 
 

@@ -3,8 +3,10 @@ from collections.abc import Mapping
 from dataclasses import dataclass
 from numbers import Integral, Real
 
+from jolif.errors import JolifError
 
-class RuleError(ValueError):
+
+class RuleError(JolifError, ValueError):
     pass
 
 

@@ -1,16 +1,15 @@
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jolif import gmid, kit, loop, mixer, ngspice, rules
+from jolif import gmid, kit, loop, mixer, ngspice, rules, spice
 from jolif import ntf as ntfs
-from jolif.layout.primitives import nfet_junctions
+from jolif.errors import JolifError
+from jolif.geometry import MIM_MODEL, finger_count, mim_capacitance, mim_parameters, mos_parameters, snap
 
 BOLTZMANN = 1.380649e-23
-GRID_UM = 0.005
 FINGER_W_MAX_UM = 10.0
 
 # opamp outputs swing at most 0.8 V from their common mode, and the loop keeps 70 % of it
@@ -65,12 +64,8 @@ VDS_SENSE = 1.0
 GAMMA = 2 / 3
 
 
-class SizingError(RuntimeError):
+class SizingError(JolifError):
     pass
-
-
-def snap(value: float) -> float:
-    return round(round(value / GRID_UM) * GRID_UM, 3)
 
 
 @dataclass(frozen=True)
@@ -118,7 +113,7 @@ def model(role: str) -> str:
 
 
 def fingers(width: float) -> int:
-    return max(1, math.ceil(width / FINGER_W_MAX_UM - 1e-9))
+    return finger_count(width, FINGER_W_MAX_UM)
 
 
 def environment(passives: dict, duty: float) -> dict:
@@ -240,14 +235,10 @@ def size(spec, sizes_mixer: dict, surroundings: dict, out=None) -> dict:
 def netlist_devices(sizes: dict) -> list[dict]:
     found = []
     for item in DEVICES + NULLING:
-        size = sizes["devices"][item.name]
-        junctions = nfet_junctions(size["w"], size["nf"])
-        params = (f"w={size['w']:g} l={size['l']:g} nf={size['nf']} "
-                  + " ".join(f"{key}={round(value, 6):g}" for key, value in junctions.items()))
         found.append({"name": item.name, "nodes": [item.drain, item.gate, item.source, item.body],
-                      "model": model(item.role), "params": params})
+                      "model": model(item.role), "params": mos_parameters(sizes["devices"][item.name])})
     for name, top, bottom in CAPACITORS:
-        found.append({"name": name, "nodes": [top, bottom], "model": "sky130_fd_pr__cap_mim_m3_1",
+        found.append({"name": name, "nodes": [top, bottom], "model": MIM_MODEL,
                       "params": f"w={sizes['miller']['w']:g} l={sizes['miller']['l']:g}"})
     return found
 
@@ -255,7 +246,7 @@ def netlist_devices(sizes: dict) -> list[dict]:
 def check(sizes: dict) -> None:
     vmax = max(item.vdd for item in kit.corners())
     found = [(item.name, model(item.role), sizes["devices"][item.name]) for item in DEVICES + NULLING]
-    found += [(name, "sky130_fd_pr__cap_mim_m3_1", {"w": sizes["miller"]["w"], "l": sizes["miller"]["l"]})
+    found += [(name, MIM_MODEL, {"w": sizes["miller"]["w"], "l": sizes["miller"]["l"]})
               for name, _, _ in CAPACITORS]
     rules.check_all(found, vmax)
 
@@ -312,23 +303,6 @@ def noise_resistances(dac_amplitude: float, bandwidth: float, duty: float, vref:
     allowed = signal * 10 ** (RESISTOR_NOISE_DB / 10) / (8 * BOLTZMANN * kelvin * bandwidth)
     series = allowed / (1 + 1 / ratio)
     return series, ratio * series
-
-
-def mim_parameters(corner: kit.Corner) -> tuple[float, float]:
-    """sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (um) of the kit at the corner's capacitor corner."""
-    text = (kit.kit_path() / "continuous" / f"parameters_cap_{corner.cap}.spice").read_text()
-    found = {}
-    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        match = re.search(rf"\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}", text)
-        if match is None:
-            raise SizingError(f"the kit's parameters_cap_{corner.cap}.spice has no {name} this tool can read")
-        found[name] = float(match.group(1)) + float(match.group(2))
-    return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6
-
-
-def mim_capacitance(corner: kit.Corner, width: float, length: float) -> float:
-    area, growth = mim_parameters(corner)
-    return area * (width + growth) * (length + growth)
 
 
 def mim_side(capacitance: float) -> float:
@@ -506,12 +480,10 @@ SHAPE_DEG = 5.0
 
 
 def loop_filter_deck(sized: dict, corner: kit.Corner, centre: float) -> str:
-    # netlist imports this module
-    from jolif import netlist
-    return netlist.environment().get_template("loop_filter_ac.sp.j2").render(
+    return spice.environment().get_template("loop_filter_ac.sp.j2").render(
         models=kit.model_header(corner).rstrip("\n"), vcm=mixer.VCM, r=sized["resistors"], c=sized["capacitors"],
-        points=AC_POINTS, start=netlist.number(centre * AC_SPAN[0]), stop=netlist.number(centre * AC_SPAN[1]),
-        decade_points=WIDE_POINTS, low=netlist.number(WIDE_BAND[0]), high=netlist.number(WIDE_BAND[1]))
+        points=AC_POINTS, start=spice.number(centre * AC_SPAN[0]), stop=spice.number(centre * AC_SPAN[1]),
+        decade_points=WIDE_POINTS, low=spice.number(WIDE_BAND[0]), high=spice.number(WIDE_BAND[1]))
 
 
 def read_response(path) -> tuple[np.ndarray, np.ndarray]:

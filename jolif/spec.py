@@ -4,8 +4,10 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from jolif.errors import JolifError
 
-class SpecError(ValueError):
+
+class SpecError(JolifError, ValueError):
     pass
 
 

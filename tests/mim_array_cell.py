@@ -13,9 +13,9 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jolif import kit
+from jolif.geometry import MIM_MODEL, LayoutError, mim_array_lines, mim_array_sizes
 from jolif.layout import layers as lay
-from jolif.layout.primitives import (LayoutError, MIM_MODEL, draw_mim_array, draw_mim_m3_1, label, mim_array_lines,
-                                     mim_array_sizes)
+from jolif.layout.primitives import draw_mim_array, draw_mim_m3_1, label
 
 PINS = ("a_top", "a_bottom", "b_top", "b_bottom", "dummy")
 SINGLE_PINS = ("top", "bottom")

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from jolif import design, kit, spec
-from jolif.guard_rings import GuardRingError, check, find_devices, holes, innermost, main, read
+from jolif.layout.guard_rings import GuardRingError, check, find_devices, holes, innermost, main, read
 from jolif.layout import layers as lay
 from jolif.layout.mixer import draw_mixer
 from jolif.layout.primitives import RING
@@ -349,7 +349,7 @@ def test_mixer_one_gapped_ring_fails_that_switch(mixer_gds, tmp_path, switch):
 def test_mixer_of_the_design_passes(tmp_path):
     path = tmp_path / "ifsdm_mixer.gds"
     draw_mixer(design.sized(spec.load(DESIGN))["mixer"], str(path))
-    done = subprocess.run([sys.executable, "-m", "jolif.guard_rings", str(path), "ifsdm_mixer", "--each"],
+    done = subprocess.run([sys.executable, "-m", "jolif.layout.guard_rings", str(path), "ifsdm_mixer", "--each"],
                           cwd=kit.ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.count("ok    nfet at") == 4

@@ -1,16 +1,15 @@
 import klayout.db as db
 import pytest
 
+from jolif.geometry import LayoutError, pfet_junctions
 from jolif.layout import layers as lay
 from jolif.layout.mixer import PORTS, draw_mixer
 from jolif.layout.primitives import (
-    LayoutError,
     draw_nfet_g5v0d10v5,
     draw_pfet_g5v0d10v5,
     draw_res_xhigh_po,
     extracted_length,
     leg_length,
-    pfet_junctions,
 )
 from drawn import flat, off_grid, read
 

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from jolif import int1
-from jolif.guard_rings import check
+from jolif.layout.guard_rings import check
 from jolif.layout import layers as lay
 from jolif.layout.int1 import CELL, MIXER, OPAMP, PORTS, c1_array, draw_int1, ports_of
 from jolif.layout.primitives import LayoutError, label, put

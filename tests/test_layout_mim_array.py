@@ -1,18 +1,17 @@
 import klayout.db as db
 import pytest
 
-from jolif import kit, ngspice, sizing
-from jolif.layout import layers as lay
-from jolif.layout.primitives import (
-    ARRAY_CHANNEL,
-    MIM_ARRAY_GAP,
+from jolif import kit, ngspice
+from jolif.geometry import (
     LayoutError,
-    draw_mim_array,
     mim_array_lines,
     mim_array_pattern,
     mim_array_ring,
     mim_array_sizes,
+    mim_capacitance,
 )
+from jolif.layout import layers as lay
+from jolif.layout.primitives import ARRAY_CHANNEL, MIM_ARRAY_GAP, draw_mim_array
 from drawn import flat, off_grid, read
 
 # c1 of the loop's sizing, per side
@@ -62,7 +61,7 @@ def nets_of(path):
 
 def total(boxes):
     typical = kit.corner("tt")
-    return sum(sizing.mim_capacitance(typical, box.width() / 1000, box.height() / 1000) for box in boxes)
+    return sum(mim_capacitance(typical, box.width() / 1000, box.height() / 1000) for box in boxes)
 
 
 # units and pattern

@@ -4,7 +4,7 @@ import math
 import klayout.db as db
 import pytest
 
-from jolif.guard_rings import check
+from jolif.layout.guard_rings import check
 from jolif.layout import layers as lay
 from jolif.layout.opamp1 import (
     CELL, MIM_CLEAR, MOS, PORTS, RING_GAP, Row, Wiring, draw_opamp1, free_x, pack, spans, strip_spots,

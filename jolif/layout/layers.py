@@ -1,5 +1,7 @@
+from jolif.geometry import GRID_NM
+
 DBU_UM = 0.001
-GRID = 5
+GRID = GRID_NM
 
 # front end
 NWELL = (64, 20)

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from jolif.geometry import LayoutError, SOURCE_DRAIN, mim_array_pattern, mim_array_ring, mim_sizes, to_nm
 from jolif.layout import layers as lay
 from jolif.rules import XHIGH_PO_W_NM
 
@@ -23,7 +24,6 @@ SLOT_SPACE = 350
 # thick-oxide nfet and pfet (nm)
 MOS_MIN_W = 420
 MOS_MIN_L = 500
-SOURCE_DRAIN = 290
 LICON_DIFF = 60
 GATE_ENDCAP = 130
 GATE_BAR_GAP = 250
@@ -51,10 +51,6 @@ PSDM_ENCLOSURE = 200
 LEG_GAP = 500
 
 
-class LayoutError(ValueError):
-    pass
-
-
 @dataclass(frozen=True)
 class Pin:
     layer: tuple
@@ -65,21 +61,6 @@ class Pin:
 class Device:
     cell: db.Cell
     pins: dict
-
-
-def to_nm(value, name):
-    """Return a length in um as integer nm on the 5 nm grid, or stop naming the parameter."""
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise LayoutError(f"{name} must be a length in um, got {value!r}") from None
-    if not math.isfinite(number):
-        raise LayoutError(f"{name} must be a finite length in um, got {value!r}")
-    scaled = number * 1000.0
-    rounded = round(scaled)
-    if abs(scaled - rounded) > 1e-6 or rounded % lay.GRID:
-        raise LayoutError(f"{name}={number:g} um is off the 5 nm grid")
-    return rounded
 
 
 def snap(value):
@@ -395,42 +376,11 @@ def draw_res_body(layout, name, width, leg, bends, spacing):
     return Device(cell, pins)
 
 
-def nfet_junctions(w, nf):
-    """Drain and source diffusion of draw_nfet_g5v0d10v5 as the extraction reports them, in um and um2.
-
-    Strips alternate source, drain, source from the left, each SOURCE_DRAIN wide and one finger high,
-    and each strip's perimeter runs all round it.
-    """
-    finger = w / nf
-    strip = SOURCE_DRAIN / 1000
-    drains = (nf + 1) // 2
-    sources = nf // 2 + 1
-    return {
-        "ad": drains * finger * strip, "pd": drains * 2 * (finger + strip),
-        "as": sources * finger * strip, "ps": sources * 2 * (finger + strip),
-    }
-
-
-def pfet_junctions(w, nf):
-    """Drain and source diffusion of draw_pfet_g5v0d10v5, whose strips are drawn as the nfet's."""
-    return nfet_junctions(w, nf)
-
-
 # MiM capacitor on met3 (nm)
-MIM_MIN_SIDE = 2000
 MIM_M3_ENCLOSURE = 140
 VIA3 = 200
 VIA3_SPACE = 200
 MIM_VIA3_ENCLOSURE = 140
-
-
-def mim_sizes(w, l):
-    width = to_nm(w, "w")
-    length = to_nm(l, "l")
-    for name, value, side in (("w", w, width), ("l", l, length)):
-        if side < MIM_MIN_SIDE:
-            raise LayoutError(f"{name}={value} um is below the 2 um side of the kit's cap_mim_m3_1")
-    return width, length
 
 
 def draw_mim_m3_1(layout, name, w, l):
@@ -467,8 +417,6 @@ ARRAY_BUS = 1000
 CHANNEL_MET4 = (WIDE_SPACE, WIDE_SPACE + ARRAY_WIRE)
 CHANNEL_MET3 = (MIM_MET3_CLEAR, MIM_MET3_CLEAR + ARRAY_WIRE)
 
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-
 
 @dataclass
 class MimArray(Device):
@@ -476,57 +424,8 @@ class MimArray(Device):
     units: dict
 
 
-def array_shape(columns, rows):
-    for name, count in (("columns", columns), ("rows", rows)):
-        if isinstance(count, bool) or not isinstance(count, int):
-            raise LayoutError(f"{name} must be a whole number of units, got {count!r}")
-        if count < 2:
-            raise LayoutError(f"{name}={count} must be at least 2")
-        if count % 2:
-            raise LayoutError(f"{name}={count} must be even for a common centroid")
-    return columns, rows
-
-
-def mim_array_pattern(columns, rows):
-    """Capacitor a or b at each (column, row) of the checkerboard, a at the lower left."""
-    array_shape(columns, rows)
-    return {(column, row): "b" if (column + row) % 2 else "a" for row in range(rows) for column in range(columns)}
-
-
-def mim_array_ring(columns, rows):
-    """(column, row) of every dummy, in the ring of units around the array."""
-    array_shape(columns, rows)
-    return [(column, row) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
-            if column in (-1, columns) or row in (-1, rows)]
-
-
 def channel_owner(channel):
     return "a" if channel % 2 else "b"
-
-
-def mim_array_sizes(capacitance, columns, rows):
-    """Unit side on the grid that gives each of the two capacitors the capacitance in F at tt."""
-    # imported here because jolif.sizing imports this module
-    from jolif import kit, sizing
-
-    array_shape(columns, rows)
-    try:
-        value = float(capacitance)
-    except (TypeError, ValueError):
-        value = math.nan
-    if isinstance(capacitance, bool) or not math.isfinite(value) or value <= 0:
-        raise LayoutError(f"capacitance must be a positive value in F, got {capacitance!r}")
-
-    units = columns * rows // 2
-    typical = kit.corner("tt")
-    area, growth = sizing.mim_parameters(typical)
-    side = sizing.snap(math.sqrt(value / units / area) - growth)
-    if side * 1000 < MIM_MIN_SIDE - 1e-6:
-        raise LayoutError(f"{value * 1e15:.4g} fF in {units} units needs a side of {side:g} um, below the 2 um side "
-                          "of the kit's cap_mim_m3_1")
-    return {"side": side, "columns": columns, "rows": rows, "units": units,
-            "dummies": len(mim_array_ring(columns, rows)),
-            "capacitance": units * sizing.mim_capacitance(typical, side, side)}
 
 
 def draw_mim_array(layout, name, side, columns, rows):
@@ -636,29 +535,6 @@ def draw_mim_array(layout, name, side, columns, rows):
     pins = {net: Pin(lay.MET3 if net.endswith("bottom") else lay.MET4, box) for net, box in buses.items()}
     pins["dummy"] = Pin(lay.MET4, sheets[rows])
     return MimArray(cell, pins, units)
-
-
-def mim_array_lines(prefix, side, columns, rows, nets):
-    """Schematic lines of draw_mim_array, one instance of m units for each capacitor and one for the dummies.
-
-    nets names the net of each pin of the array. The top plate comes first, and the dummies have both
-    plates on nets["dummy"].
-    """
-    size, _ = mim_sizes(side, side)
-    array_shape(columns, rows)
-    if not isinstance(prefix, str) or prefix[:1] not in ("x", "X") or len(prefix.split()) != 1:
-        raise LayoutError(f"prefix must begin a subcircuit instance name (x...), got {prefix!r}")
-    if not isinstance(nets, dict):
-        raise LayoutError(f"nets must map the array's pins to nets, got {nets!r}")
-    for key in ("a_top", "a_bottom", "b_top", "b_bottom", "dummy"):
-        if not isinstance(nets.get(key), str) or not nets[key].strip() or len(nets[key].split()) > 1:
-            raise LayoutError(f"nets has no net name for {key}")
-    shape = f"w={size / 1000:g} l={size / 1000:g}"
-    units = columns * rows // 2
-    dummies = len(mim_array_ring(columns, rows))
-    return [f"{prefix}a {nets['a_top']} {nets['a_bottom']} {MIM_MODEL} {shape} m={units}",
-            f"{prefix}b {nets['b_top']} {nets['b_bottom']} {MIM_MODEL} {shape} m={units}",
-            f"{prefix}d {nets['dummy']} {nets['dummy']} {MIM_MODEL} {shape} m={dummies}"]
 
 
 def field(table, key, where):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from jolif.errors import JolifError
 from jolif.layout import layers as lay
 
 NFET = "nfet"
@@ -15,7 +16,7 @@ UNKNOWN = "unknown"
 NAMED_NEIGHBOURS = 3
 
 
-class GuardRingError(ValueError):
+class GuardRingError(JolifError, ValueError):
     pass
 
 
@@ -264,7 +265,7 @@ def check(path, cell_name, subcells=(), kind=None, each=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jolif.guard_rings",
+    parser = argparse.ArgumentParser(prog="python -m jolif.layout.guard_rings",
                                      description="Check that every selected MOS device sits in a closed tap ring.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("cell")

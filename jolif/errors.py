@@ -1,0 +1,2 @@
+class JolifError(RuntimeError):
+    pass
