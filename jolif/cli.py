@@ -4,11 +4,17 @@ import shutil
 import sys
 from pathlib import Path
 
-from jolif import charge_errors, design, gmid, int1, kit, loop, mixer, netlist, ngspice, ntf, opamp1, rules, sizing, spec
-from jolif.layout import int1 as int1_layout
-from jolif.layout import mixer as mixer_layout
-from jolif.layout import opamp1 as opamp1_layout
-from jolif.layout.primitives import LayoutError
+from jolif import cells, charge_errors, design, gmid, kit, loop, netlist
+from jolif.errors import JolifError
+
+
+def loop_summary(inputs, found: dict) -> dict:
+    chosen = found["synthesis"]
+    return {"full_scale_v": inputs.full_scale_v, "k": chosen["k"], "gain": chosen["gain"],
+            "zeros": chosen["zeros"], "poles": chosen["poles"], "duty": chosen["loop"].duty,
+            "rc_factors": found["context"]["factors"], "passives": found["passives"], "figures": found["figures"],
+            "jitter": design.jitter(inputs, chosen),
+            "realisation": chosen["realisation"]}
 
 
 def build(path: Path, out: Path) -> None:
@@ -18,39 +24,35 @@ def build(path: Path, out: Path) -> None:
     gmid.build(out)
     gmid.check_all(out)
 
-    # every size is computed before the first netlist or layout is written
+    # every size and netlist is made before the first of them is written
     found = design.sized(inputs, out)
-    chosen, context, sizes = found["synthesis"], found["context"], found["mixer"]
-    passives, figures, opamp = found["passives"], found["figures"], found["opamp"]
-    lo_errors = charge_errors.figures(inputs, sizes, opamp)
+    chosen = found["synthesis"]
+    lo_errors = charge_errors.figures(inputs, found["mixer"], found["opamp"])
     bounds = loop.limits(chosen["loop"].order)
     lo_errors["folding"] = charge_errors.folding(
         inputs, lo_errors, loop.discretise(chosen["loop"], limits=bounds, bounds=bounds), chosen["k"])
-    integrator = int1.size(inputs, passives, sizes["vcm"])
-    int1.check(integrator)
-    cell = netlist.mixer_cell(sizes)
-    opamp_cell = netlist.opamp1_cell(opamp)
-    int1_cell = netlist.int1_cell(integrator, cell, opamp_cell)
+    sizes = {}
+    for cell in cells.CELLS:
+        sizes[cell.name] = cell.size(inputs, found, sizes)
+        cell.check(sizes[cell.name])
+    netlists = {}
+    for cell in cells.CELLS:
+        netlists[cell.name] = cell.netlist(sizes, netlists)
+    benches = netlist.benches(inputs, found)
 
-    summary = {"full_scale_v": inputs.full_scale_v, "k": chosen["k"], "gain": chosen["gain"],
-               "zeros": chosen["zeros"], "poles": chosen["poles"], "duty": chosen["loop"].duty,
-               "rc_factors": context["factors"], "passives": passives, "figures": figures,
-               "jitter": design.jitter(inputs, chosen),
-               "realisation": chosen["realisation"]}
-    netlist.write(out / "loop" / "sizing.json", json.dumps(summary, indent=2) + "\n")
-    netlist.write(out / "mixer" / "sizing.json", json.dumps(sizes, indent=2) + "\n")
+    # sizes, netlists and decks
+    netlist.write(out / "loop" / "sizing.json", json.dumps(loop_summary(inputs, found), indent=2) + "\n")
     charge_errors.write(out / "mixer" / "charge_errors.json", lo_errors)
-    netlist.write(out / "spice" / "ifsdm_mixer.spice", cell)
-    netlist.write(out / "opamp1" / "sizing.json", json.dumps(opamp, indent=2) + "\n")
-    netlist.write(out / "spice" / "ifsdm_opamp1.spice", opamp_cell)
-    netlist.write(out / "int1" / "sizing.json", json.dumps(integrator, indent=2) + "\n")
-    netlist.write(out / "spice" / "ifsdm_int1.spice", int1_cell)
-    for name, text in netlist.benches(inputs, found).items():
+    for cell in cells.CELLS:
+        netlist.write(out / cell.name / "sizing.json", json.dumps(sizes[cell.name], indent=2) + "\n")
+        netlist.write(out / "spice" / f"{cell.cell}.spice", netlists[cell.name])
+    for name, text in benches.items():
         netlist.write(out / "benches" / name, text)
+
+    # layouts
     (out / "gds").mkdir(parents=True, exist_ok=True)
-    mixer_layout.draw_mixer(sizes, str(out / "gds" / "ifsdm_mixer.gds"))
-    opamp1_layout.draw_opamp1(opamp, str(out / "gds" / "ifsdm_opamp1.gds"))
-    int1_layout.draw_int1(integrator, sizes, opamp, str(out / "gds" / "ifsdm_int1.gds"))
+    for cell in cells.CELLS:
+        cell.draw(sizes, str(out / "gds" / f"{cell.cell}.gds"))
 
 
 def main(argv=None) -> int:
@@ -64,8 +66,7 @@ def main(argv=None) -> int:
 
     try:
         build(args.design, args.out)
-    except (spec.SpecError, gmid.GmidError, ntf.NtfError, mixer.MixerError, sizing.SizingError, int1.Int1Error,
-            rules.RuleError, LayoutError, kit.KitError, ngspice.SimulationError, opamp1.OpampError) as error:
+    except JolifError as error:
         print(f"jolif: {error}", file=sys.stderr)
         return 2
     if args.benches:

@@ -11,7 +11,7 @@ make build    # sizes, netlists and draws designs/ifsdm.toml into build/
 make test     # runs the test suite
 ```
 
-Both install the Python packages of `requirements.txt` first. `make signoff` builds and then runs `signoff run signoff/ifsdm.toml`. `.ci/run` is the CI entry point: it runs `make test`, builds, checks the guard rings of the built cells (`python -m jolif.guard_rings`), runs the sign-off and prints `signoff/pending`.
+Both install the Python packages of `requirements.txt` first. `make signoff` builds and then runs `signoff run signoff/ifsdm.toml`. `.ci/run` is the CI entry point: it runs `make test`, builds, checks the guard rings of the built cells (`python -m jolif.layout.guard_rings`), runs the sign-off and prints `signoff/pending`.
 
 ## Tools
 
@@ -31,7 +31,7 @@ Both install the Python packages of `requirements.txt` first. `make signoff` bui
 
 | Path | Contents |
 |---|---|
-| `jolif/` | the tool, with `jolif/layout/` for the klayout.db primitives and cells |
+| `jolif/` | the tool, with `jolif/layout/` for the klayout.db primitives, the cells and the guard-ring check (see *Package structure*) |
 | `templates/` | Jinja2 templates of cells and bench decks |
 | `designs/ifsdm.toml` | the input specification of the block |
 | `benches/` | bench decks (written by `make benches` from `templates/`) and their post scripts |
