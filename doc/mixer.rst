@@ -127,24 +127,18 @@ Estimates at the declared full scale from ``make build`` (``build/mixer/sizing.j
    * - tt
      - 541
      - 28.24
-     - 13.5
-     - 2.053
-     - 3.3
-     - 0.755
+     - -106.6 / -110.4 / -114.9
+     - -98.5 / -103.3 / -105.4
    * - ss_hot
      - 982
      - 32.45
-     - 15.2
-     - 1.992
-     - 3
-     - 0.650
+     - -100.2 / -110.4 / -103.2
+     - -92.2 / -103.3 / -94.7
    * - ff_cold
      - 349
      - 24.00
-     - 11.8
-     - 2.080
-     - 3.6
-     - 0.892
+     - -110.4 / -110.4 / -139.9
+     - -102.3 / -103.3 / -119.2
 
 With the LO of the ``mixer_hd3`` bench (20 ps edges and 20 ps gaps) the switches see gaps of 44.9 ps, 46.6 ps and 43.1 ps at tt, ss_hot and ff_cold, and each transition moves -0.031 %, -0.056 % and -0.019 % of the pulse charge, most of it the switch node's -2 a Cp x. With 0.1 ns edges and 0.2 ns gaps the figures are -0.010 %, -0.026 % and -0.003 %, because the longer gap lets the switch node relax through Rin. Both transitions are equal in either LO, so the alternating part is zero and the errors are a DAC gain change.
 
