@@ -103,7 +103,7 @@ The first stage carries 22.5 uA per side and each output branch 138.9 uA, for a 
 Checks
 ------
 
-``tests/test_opamp1.py`` places the schematic opamp in its integrator at each corner: the input and DAC resistors in parallel (R0 + Ron of the mixer at that corner, and the DAC resistor scaled with it) from each input to ``vcm``, the integration capacitor from each output to the opposite input, and the next stage's resistance and 1 pF on each output. The loop gain is measured by voltage and current injection at the break between each output and its capacitor, and combined as T = (Tv Ti - 1)/(Tv + Ti + 2). The tool's figures come from the tables at each corner: the two-stage gain under the output load, the frequency at which gm1/(2 pi f Cc), the output pole, the nulling zero and the capacitive feedback factor give a loop gain of one, and the phase there. The input-referred noise is measured by ``.noise`` with the resistors noiseless, and the power is the supply current at the operating point times the corner's supply. The figures are written to ``build/opamp1/checks.json``.
+``tests/test_opamp1.py`` places the built opamp, read from ``build/spice/ifsdm_opamp1.spice`` and held against its sizing record ``build/opamp1/sizing.json``, in its integrator at each corner: the input and DAC resistors in parallel (R0 + Ron of the mixer at that corner, and the DAC resistor scaled with it) from each input to ``vcm``, the integration capacitor from each output to the opposite input, and the next stage's resistance and 1 pF on each output. The loop gain is measured by voltage and current injection at the break between each output and its capacitor, and combined as T = (Tv Ti - 1)/(Tv + Ti + 2). The tool's figures come from the tables at each corner: the two-stage gain under the output load, the frequency at which gm1/(2 pi f Cc), the output pole, the nulling zero and the capacitive feedback factor give a loop gain of one, and the phase there. The input-referred noise is measured by ``.noise`` with the resistors noiseless, and the power is the supply current at the operating point times the corner's supply. The figures are written to ``build/opamp1/checks.json``.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +138,30 @@ Checks
      - 1.25
 
 The gain agrees within 3 dB and the unity-gain frequency within 30 % at every corner. The phase margin agrees within 15 degrees at tt (13.9 degrees) and ss_hot and misses by 17.2 degrees at ff_cold, a listed miss (``miss:test:opamp1_margin_ff_cold``), because the estimate leaves out the junction capacitance of the output devices. The noise at 200 kHz lies 2.1 dB to 3.3 dB above the thermal estimate, because the estimate leaves out flicker noise and the model's excess thermal noise, so that check is a listed miss at every corner (``miss:test:opamp1_noise_against_estimate``). Integrated from 12.5 kHz (the lowest bin of a 2048-clock record) to 200 kHz, the opamp's noise reaches -93.7 dB at ss_hot against its -94 dB share, 0.3 dB over. The power lies within the 1.25 mW share (scaled with the supply) at every corner. With the loop's 8.39 pF integration capacitor the output's capacitive share of the peak current is smaller than with the 3 pF assumed before, so the class-A outputs now fit, by 0.12 mW at ff_cold.
+
+The same checks are run on a netlist whose two Miller capacitors are written at 12.9 um by 12.9 um, half their sized area, while the record keeps 18.24 um by 18.24 um and 0.665 pF. ``tests/test_opamp1.py`` writes these figures to ``build/opamp1/halved_miller.json``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unity-gain frequency, halved / tool (MHz)
+     - Over the built cell's
+     - Phase margin, halved / tool (degrees)
+   * - tt
+     - 82.2 / 59.4
+     - 1.53
+     - 30.5 / 73.3
+   * - ss_hot
+     - 67.1 / 54.4
+     - 1.47
+     - 39.9 / 84.7
+   * - ff_cold
+     - 102.8 / 68.0
+     - 1.53
+     - 23.1 / 67.8
+
+The phase margin falls outside its 15 degree agreement at every corner, so the halved capacitors fail the checks. The unity-gain frequency rises to about 1.5 times the built cell's, not twice, and at ss_hot it stays 23 % above the tool's figure, inside the 30 % agreement (``miss:test:opamp1_halved_miller_unity_ss_hot``). The case first written, a rise to more than 1.5 times the tool's figure, misses at tt and ss_hot (``miss:test:opamp1_halved_miller_unity_rise``). The netlist and layout of the built cell are also held against the record by ``python -m jolif.built``.
 
 Peak current
 ------------

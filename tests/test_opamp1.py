@@ -1,13 +1,12 @@
+import copy
 import json
 import math
 
 import numpy as np
 import pytest
 
-from jolif import design, kit, mixer, opamp1, sizing, spec
-from jolif import netlist
+from jolif import kit, mixer, netlist, opamp1, sizing
 
-DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 
 # agreement of the measured loop with the tool's figures; a factor of 2 in gain or frequency
@@ -107,33 +106,69 @@ def test_in_band_against_hand():
     assert opamp1.in_band_db(frequency, density, surroundings) == pytest.approx(expected, abs=1e-6)
 
 
-# the opamp in its integrator
+# the opamp in its integrator, as built
+
+def loop_figures(cell, sizes, estimate, folder):
+    """The integrator's loop measured on cell and predicted from the sizing record at one corner."""
+    corner = kit.corner(estimate["corner"])
+    resistance = estimate["r0"] + estimate["ron"]
+    nulling = sizes["devices"]["xmz1"]
+    ron = mixer.switch_law(corner, nulling["w"], 1, nulling["l"], sizing.VCM).ron
+    measured = opamp1.loop(cell, corner, sizes, resistance, folder)
+    predicted = opamp1.predict(sizes, corner, resistance, ron)
+    return {"measured": measured.__dict__, "predicted": predicted.__dict__}
+
+
+def gain_agrees(figures):
+    return abs(figures["measured"]["dc_gain_db"] - figures["predicted"]["dc_gain_db"]) <= GAIN_DB
+
+
+def unity_agrees(figures):
+    return abs(figures["measured"]["unity_hz"] / figures["predicted"]["unity_hz"] - 1) <= UNITY
+
+
+def margin_agrees(figures):
+    return abs(figures["measured"]["phase_margin_deg"] - figures["predicted"]["phase_margin_deg"]) <= MARGIN_DEG
+
+
+def records(built):
+    return (json.loads((built / "mixer" / "sizing.json").read_text()),
+            json.loads((built / "opamp1" / "sizing.json").read_text()))
+
 
 @pytest.fixture(scope="module")
-def checked(tmp_path_factory):
-    inputs = spec.load(DESIGN)
-    found = design.sized(inputs)
-    mixer_sizes, sizes = found["mixer"], found["opamp"]
-    cell = netlist.opamp1_cell(sizes)
+def checked(built, tmp_path_factory):
+    mixer_sizes, sizes = records(built)
+    cell = (built / "spice" / "ifsdm_opamp1.spice").read_text()
     folder = tmp_path_factory.mktemp("opamp1")
     found = {}
     for item in mixer_sizes["estimates"]:
         corner = kit.corner(item["corner"])
         resistance = item["r0"] + item["ron"]
-        nulling = sizes["devices"]["xmz1"]
-        ron = mixer.switch_law(corner, nulling["w"], 1, nulling["l"], sizing.VCM).ron
-        measured = opamp1.loop(cell, corner, sizes, resistance, folder)
-        predicted = opamp1.predict(sizes, corner, resistance, ron)
         frequency, density = opamp1.noise(cell, corner, sizes, resistance, folder, 12.5e3, NOISE_CHECK_HZ)
         found[corner.name] = {
-            "measured": measured.__dict__, "predicted": predicted.__dict__,
+            **loop_figures(cell, sizes, item, folder),
             "noise_nv": density[-1] * 1e9, "noise_estimate_nv": opamp1.thermal_estimate(sizes, corner) * 1e9,
             "in_band_db": opamp1.in_band_db(frequency, density, sizes["loop"]),
             "power_mw": opamp1.power(cell, corner, sizes, resistance, folder) * 1e3,
         }
-    path = kit.ROOT / "build" / "opamp1" / "checks.json"
+    path = built / "opamp1" / "checks.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(found, indent=2) + "\n")
+    return found
+
+
+@pytest.fixture(scope="module")
+def halved(built, tmp_path_factory):
+    """The loop with both Miller capacitors at half their area in the netlist, held against the record as sized."""
+    mixer_sizes, sizes = records(built)
+    changed = copy.deepcopy(sizes)
+    side = sizing.snap(sizes["miller"]["w"] / math.sqrt(2))
+    changed["miller"].update(w=side, l=side)
+    cell = netlist.opamp1_cell(changed)
+    folder = tmp_path_factory.mktemp("opamp1_halved")
+    found = {item["corner"]: loop_figures(cell, sizes, item, folder) for item in mixer_sizes["estimates"]}
+    (built / "opamp1" / "halved_miller.json").write_text(json.dumps(found, indent=2) + "\n")
     return found
 
 
@@ -144,19 +179,40 @@ def listed_miss(name):
 @pytest.mark.parametrize("name", CORNERS)
 def test_dc_gain_against_the_tool(checked, name):
     figures = checked[name]
-    assert abs(figures["measured"]["dc_gain_db"] - figures["predicted"]["dc_gain_db"]) <= GAIN_DB, figures
+    assert gain_agrees(figures), figures
 
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_unity_gain_frequency_against_the_tool(checked, name):
     figures = checked[name]
-    assert abs(figures["measured"]["unity_hz"] / figures["predicted"]["unity_hz"] - 1) <= UNITY, figures
+    assert unity_agrees(figures), figures
 
 
 @pytest.mark.parametrize("name", ["tt", "ss_hot", pytest.param("ff_cold", marks=listed_miss("opamp1_margin_ff_cold"))])
 def test_phase_margin_against_the_tool(checked, name):
     figures = checked[name]
-    assert abs(figures["measured"]["phase_margin_deg"] - figures["predicted"]["phase_margin_deg"]) <= MARGIN_DEG, figures
+    assert margin_agrees(figures), figures
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_miller_capacitor_halved_after_sizing_falls_outside_the_checks(halved, name):
+    figures = halved[name]
+    assert not (gain_agrees(figures) and unity_agrees(figures) and margin_agrees(figures)), figures
+
+
+@pytest.mark.parametrize("name", [pytest.param("tt", marks=listed_miss("opamp1_halved_miller_unity_rise")),
+                                  pytest.param("ss_hot", marks=listed_miss("opamp1_halved_miller_unity_rise")),
+                                  "ff_cold"])
+def test_miller_capacitor_halved_raises_the_unity_gain_frequency_by_half(halved, name):
+    figures = halved[name]
+    assert figures["measured"]["unity_hz"] > 1.5 * figures["predicted"]["unity_hz"], figures
+
+
+@pytest.mark.parametrize("name", ["tt", pytest.param("ss_hot", marks=listed_miss("opamp1_halved_miller_unity_ss_hot")),
+                                  "ff_cold"])
+def test_miller_capacitor_halved_falls_outside_the_unity_gain_check(halved, name):
+    figures = halved[name]
+    assert not unity_agrees(figures), figures
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=listed_miss("opamp1_noise_against_estimate"))
