@@ -8,6 +8,8 @@ import pytest
 from jolif import charge_errors, design, kit, loop, mixer, ngspice, ntf, opamp1, spec
 from jolif.mixer import MixerError
 
+from signs import SIGNS
+
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 RESULTS = kit.ROOT / "build" / "mixer" / "charge_errors_bench.json"
 
@@ -68,45 +70,53 @@ def phase_error(length, conductance, relaxation):
     return GM * (during + after) + arrival * GM / normal()
 
 
-def test_overlap_against_hand():
+@SIGNS
+def test_overlap_against_hand(sign):
     length = 0.2e-9
     found = mixer.transition_errors(single_pole(), switch(), (-length, 0.0), 0.0, PERIOD, DUTY, LO_PHASE)
     relaxation = CP / (2 / RON + 1 / RIN)
-    assert found.pulse == pytest.approx(nominal_pulse(), rel=1e-9)
-    assert found.rising == pytest.approx(phase_error(length, 2 / RON, relaxation), rel=1e-7)
+    assert (found.pulse == pytest.approx(sign * nominal_pulse(), rel=1e-9, abs=0)) == (sign == 1)
+    assert (found.rising == pytest.approx(sign * phase_error(length, 2 / RON, relaxation), rel=1e-7, abs=0)) \
+        == (sign == 1)
 
 
-def test_gap_against_hand():
+@SIGNS
+def test_gap_against_hand(sign):
     length = 0.3e-9
     found = mixer.transition_errors(single_pole(), switch(), (0.0, length), 0.0, PERIOD, DUTY, LO_PHASE)
-    assert found.falling == pytest.approx(phase_error(length, 0.0, RIN * CP), rel=1e-7)
+    assert (found.falling == pytest.approx(sign * phase_error(length, 0.0, RIN * CP), rel=1e-7, abs=0)) == (sign == 1)
 
 
-def test_instant_commutation_against_hand():
+@SIGNS
+def test_instant_commutation_against_hand(sign):
     found = mixer.transition_errors(single_pole(), switch(), (0.0, 0.0), 0.0, PERIOD, DUTY, LO_PHASE)
     expected = -2 * CP * RIN / (RIN + RON) * settled() * GM / normal()
-    assert found.rising == pytest.approx(expected, rel=1e-7)
+    assert (found.rising == pytest.approx(sign * expected, rel=1e-7, abs=0)) == (sign == 1)
     assert found.alternating == 0.0
 
 
-def test_overlap_is_the_bridge_charge_when_short():
+@SIGNS
+def test_overlap_is_the_bridge_charge_when_short(sign):
     # far shorter than the node's time constant, the bridge takes (2 / Ron - 1 / (Rin + Ron)) x t
     length = 1e-13
     plain = switch(node=0.0)
     found = mixer.transition_errors(single_pole(), plain, (-length, 0.0), 0.0, PERIOD, DUTY, LO_PHASE)
     expected = -(2 / RON - 1 / (RIN + RON)) * settled() * length * GM / normal()
-    assert found.rising == pytest.approx(expected, rel=1e-3)
+    assert (found.rising == pytest.approx(sign * expected, rel=1e-3, abs=0)) == (sign == 1)
 
 
+@SIGNS
 @pytest.mark.parametrize("gaps", [(-0.3e-9, 20e-12), (20e-12, -0.3e-9)])
-def test_both_transition_orders(gaps):
+def test_both_transition_orders(gaps, sign):
     found = mixer.transition_errors(single_pole(), switch(), gaps, 20e-12, PERIOD, DUTY, LO_PHASE)
     swapped = mixer.transition_errors(single_pole(), switch(), gaps[::-1], 20e-12, PERIOD, DUTY, LO_PHASE)
-    assert (found.rising, found.falling) == pytest.approx((swapped.falling, swapped.rising), rel=1e-12)
-    assert found.alternating == pytest.approx(-swapped.alternating, rel=1e-12)
+    assert ((found.rising, found.falling) == pytest.approx((sign * swapped.falling, sign * swapped.rising), rel=1e-12,
+                                                           abs=0)) == (sign == 1)
+    assert (found.alternating == pytest.approx(-sign * swapped.alternating, rel=1e-12, abs=0)) == (sign == 1)
     overlapped = 0 if gaps[0] < 0 else 1
     assert abs([found.rising, found.falling][overlapped]) > 10 * abs([found.rising, found.falling][1 - overlapped])
-    assert found.symmetric == pytest.approx((found.rising + found.falling) / 2)
+    assert (found.symmetric == pytest.approx(sign * (found.rising + found.falling) / 2, rel=1e-6, abs=0)) \
+        == (sign == 1)
 
 
 def test_pulses_at_half_the_clock_alternate():
@@ -136,8 +146,10 @@ def test_transition_outside_the_pulse_moves_little():
     assert np.all(np.abs(outside) < 1e-6 * np.abs(inside))
 
 
-def test_switch_phase_against_hand():
-    assert mixer.switch_phase(20e-12, 20e-12, 2.0, 3.3) == pytest.approx(20e-12 + 2 * 20e-12 * 2.0 / 3.3)
+@SIGNS
+def test_switch_phase_against_hand(sign):
+    found = mixer.switch_phase(20e-12, 20e-12, 2.0, 3.3)
+    assert (found == pytest.approx(sign * (20e-12 + 2 * 20e-12 * 2.0 / 3.3), rel=1e-6, abs=0)) == (sign == 1)
     assert mixer.switch_phase(-0.5e-9, 0.0, 2.0, 3.3) == -0.5e-9
 
 
@@ -148,27 +160,33 @@ def test_switch_phase_against_hand():
     (10e-12, 10e-12, 10e-12 / 3),
     (30e-12, 0.0, 30e-12),
 ])
-def test_conducting_overlap_against_hand(overlap, ramp, expected):
-    assert mixer.conducting_overlap(overlap, ramp) == pytest.approx(expected, rel=1e-12)
+@SIGNS
+def test_conducting_overlap_against_hand(overlap, ramp, expected, sign):
+    assert (mixer.conducting_overlap(overlap, ramp) == pytest.approx(sign * expected, rel=1e-12, abs=0)) == (sign == 1)
 
 
+@SIGNS
 @pytest.mark.parametrize("span", [1.0, 2.0])
-def test_conducting_overlap_is_continuous(span):
+def test_conducting_overlap_is_continuous(span, sign):
     below = mixer.conducting_overlap((span - 1e-9) * 10e-12, 10e-12)
     above = mixer.conducting_overlap((span + 1e-9) * 10e-12, 10e-12)
-    assert below == pytest.approx(above, rel=1e-6)
+    assert (below == pytest.approx(sign * above, rel=1e-6, abs=0)) == (sign == 1)
 
 
+@SIGNS
 @pytest.mark.parametrize("levels", [[(2.0, 3.3), (2.08, 3.6)], [(2.08, 3.6), (2.0, 3.3)]])
-def test_smallest_gap_in_either_order(levels):
+def test_smallest_gap_in_either_order(levels, sign):
     # the least threshold against its supply binds
-    assert mixer.smallest_gap(20e-12, levels) == pytest.approx(-2 * 20e-12 * 2.08 / 3.6)
+    found = mixer.smallest_gap(20e-12, levels)
+    assert (found == pytest.approx(sign * -2 * 20e-12 * 2.08 / 3.6, rel=1e-6, abs=0)) == (sign == 1)
 
 
-def test_input_current_against_hand():
+@SIGNS
+def test_input_current_against_hand(sign):
     relaxation = RIN * CP
     found = mixer.input_transition_charge(1e-6, 0.3e-9, switch())
-    assert found == pytest.approx(-1e-6 * relaxation * (1 - math.exp(-0.3e-9 / relaxation)), rel=1e-12)
+    expected = -1e-6 * relaxation * (1 - math.exp(-0.3e-9 / relaxation))
+    assert (found == pytest.approx(sign * expected, rel=1e-12, abs=0)) == (sign == 1)
     assert mixer.input_transition_charge(1e-6, -0.3e-9, switch()) == 0.0
 
 

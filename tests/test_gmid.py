@@ -8,6 +8,8 @@ import pytest
 
 from jolif import gmid, kit, ngspice
 
+from signs import SIGNS
+
 CASES = kit.ROOT / "tests" / "cases" / "gmid"
 GENERATOR = CASES / "generate.py"
 
@@ -255,10 +257,11 @@ SWEEP_COLUMNS = ["@m.x1.mdev[id]", "@m.x1.mdev[gm]"]
 SWEEP_VGS = np.array([0.0, 0.01, 0.02, 0.03])
 
 
-def test_sweep_file_reads():
+@SIGNS
+def test_sweep_file_reads(sign):
     data = gmid.read_sweep(CASES / "sweep_ok.txt", SWEEP_COLUMNS, SWEEP_VGS)
     assert data.shape == (4, 2)
-    assert data[3, 0] == pytest.approx(8e-9)
+    assert (data[3, 0] == pytest.approx(sign * 8e-9, rel=1e-6, abs=0)) == (sign == 1)
 
 
 @pytest.mark.parametrize("name, message", [

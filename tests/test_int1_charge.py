@@ -9,6 +9,8 @@ import pytest
 from jolif import charge_errors, cli, int1_charge, kit, ngspice, sizing, spec
 from jolif.mixer import MixerError
 
+from signs import SIGNS
+
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 SCHEMATIC = kit.ROOT / "build" / "spice" / "ifsdm_int1.spice"
 FIXTURES = kit.ROOT / "tests" / "fixtures" / "int1_charge"
@@ -132,11 +134,13 @@ def test_half_driven_dac_fails(inputs, header, schematic_capacitances, tmp_path,
 
 # capacitance from a netlist
 
-def test_schematic_capacitance_is_the_sizing(schematic_capacitances):
+@SIGNS
+def test_schematic_capacitance_is_the_sizing(schematic_capacitances, sign):
     sized = json.loads((kit.ROOT / "build" / "int1" / "sizing.json").read_text())["c1"]
     for side in ("n", "p"):
         assert schematic_capacitances[side]["units"] == sized["units"]
-        assert schematic_capacitances[side]["own"] == pytest.approx(sized["capacitance"], rel=1e-6)
+        assert (schematic_capacitances[side]["own"] == pytest.approx(sign * sized["capacitance"], rel=1e-6, abs=0)) \
+            == (sign == 1)
         assert schematic_capacitances[side]["other"] == 0.0
 
 
@@ -151,13 +155,14 @@ X2 outp sumn sky130_fd_pr__cap_mim_m3_1 l=10 w=10 m=2
 """
 
 
-def test_wiring_counts_in_either_node_order():
+@SIGNS
+def test_wiring_counts_in_either_node_order(sign):
     corner = kit.corner("tt")
     found = int1_charge.capacitances(NETLIST, corner)
     unit = sizing.mim_capacitance(corner, 10, 10)
-    assert found["p"]["own"] == pytest.approx(unit + 3.7e-13)
-    assert found["n"]["own"] == pytest.approx(2 * unit + 3.6e-13)
-    assert found["n"]["other"] == pytest.approx(1.8e-14)
+    assert (found["p"]["own"] == pytest.approx(sign * (unit + 3.7e-13), rel=1e-6, abs=0)) == (sign == 1)
+    assert (found["n"]["own"] == pytest.approx(sign * (2 * unit + 3.6e-13), rel=1e-6, abs=0)) == (sign == 1)
+    assert (found["n"]["other"] == pytest.approx(sign * 1.8e-14, rel=1e-6, abs=0)) == (sign == 1)
     assert (found["p"]["units"], found["n"]["units"]) == (1, 2)
 
 

@@ -14,6 +14,7 @@ from jolif.layout.primitives import (
     mim_array_sizes,
 )
 from drawn import flat, off_grid, read
+from signs import SIGNS
 
 # c1 of the loop's sizing, per side
 FIRST_INTEGRATOR_F = 8.19364618e-12
@@ -168,7 +169,8 @@ def test_pins_outside_the_units(array):
         assert (capm & db.Region(drawn.pins[name].box)).is_empty(), name
 
 
-def test_totals_equal_from_kit_model(array):
+@SIGNS
+def test_totals_equal_from_kit_model(array, sign):
     (side, columns, rows), drawn, path = array
     layout, top, probe = nets_of(path)
     pins = {name: probe(pin.layer, pin.box.center()) for name, pin in drawn.pins.items()}
@@ -179,7 +181,7 @@ def test_totals_equal_from_kit_model(array):
             if net == pins[f"{kind}_top"]:
                 found[kind].append(polygon.bbox())
     assert len(found["a"]) == len(found["b"]) == columns * rows // 2
-    assert total(found["a"]) == pytest.approx(total(found["b"]), rel=1e-3)
+    assert (total(found["a"]) == pytest.approx(sign * total(found["b"]), rel=1e-3, abs=0)) == (sign == 1)
 
 
 def test_first_integrator_outline():
@@ -192,11 +194,13 @@ def test_first_integrator_outline():
 
 # sizing
 
-def test_first_integrator_sizes():
+@SIGNS
+def test_first_integrator_sizes(sign):
     found = mim_array_sizes(FIRST_INTEGRATOR_F, 8, 8)
     assert (found["side"], found["units"], found["dummies"]) == (11.165, 32, 36)
-    assert found["capacitance"] == pytest.approx(FIRST_INTEGRATOR_F, rel=1e-3)
-    assert found["capacitance"] == pytest.approx(32 * total([db.Box(0, 0, 11165, 11165)]), rel=1e-9)
+    assert (found["capacitance"] == pytest.approx(sign * FIRST_INTEGRATOR_F, rel=1e-3, abs=0)) == (sign == 1)
+    assert (found["capacitance"] == pytest.approx(sign * 32 * total([db.Box(0, 0, 11165, 11165)]), rel=1e-9, abs=0)) \
+        == (sign == 1)
 
 
 @pytest.mark.parametrize("capacitance, columns, rows", [(8.19e-12, 8, 8), (8.19e-12, 10, 6), (1e-12, 4, 4),
@@ -281,7 +285,8 @@ def test_lines_count_what_is_drawn(array):
     assert counts == {"a": kinds.count("a"), "b": kinds.count("b"), "d": kinds.count("dummy")}
 
 
-def test_lines_simulate_to_the_sizes():
+@SIGNS
+def test_lines_simulate_to_the_sizes(sign):
     found = mim_array_sizes(FIRST_INTEGRATOR_F, 8, 8)
     lines = "\n".join(mim_array_lines("xc1", found["side"], 8, 8, NETS))
     deck = f"""* mim array lines
@@ -306,7 +311,7 @@ print cb
               if line.startswith(("ca =", "cb ="))}
     assert set(values) == {"ca", "cb"}, output[-2000:]
     for value in values.values():
-        assert value == pytest.approx(found["capacitance"], rel=1e-4)
+        assert (value == pytest.approx(sign * found["capacitance"], rel=1e-4, abs=0)) == (sign == 1)
 
 
 @pytest.mark.parametrize("key", ["a_top", "a_bottom", "b_top", "b_bottom", "dummy"])
@@ -328,6 +333,8 @@ def test_lines_garbled_call_stops(prefix, nets):
         mim_array_lines(prefix, 5.0, 2, 2, nets)
 
 
-def test_unit_area_totals_against_hand():
+@SIGNS
+def test_unit_area_totals_against_hand(sign):
     # 32 units of (11.165 + 0.15)^2 um2 at 2 fF/um2
-    assert 32 * total([db.Box(0, 0, 11165, 11165)]) == pytest.approx(32 * 2e-15 * 11.315 ** 2, rel=1e-6)
+    found = 32 * total([db.Box(0, 0, 11165, 11165)])
+    assert (found == pytest.approx(sign * 32 * 2e-15 * 11.315 ** 2, rel=1e-6, abs=0)) == (sign == 1)

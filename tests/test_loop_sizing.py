@@ -6,6 +6,8 @@ import pytest
 
 from jolif import design, kit, loop, netlist, ngspice, noise, ntf, rules, sizing, spec
 
+from signs import SIGNS
+
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 BOLTZMANN = 1.380649e-23
 
@@ -55,8 +57,9 @@ def test_full_scale_chosen_on_its_grid():
     assert sizing.chosen_full_scale(0.999) == pytest.approx(1.20)
 
 
+@SIGNS
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_mim_capacitance_against_ngspice(corner):
+def test_mim_capacitance_against_ngspice(corner, sign):
     item = kit.corner(corner)
     deck = f"""* mim capacitor
 {kit.model_header(item)}
@@ -70,7 +73,7 @@ print -imag(i(va))/(2*3.141592653589793*1e6)
 """
     output = ngspice.run(deck, name="mim")
     simulated = float([line for line in output.splitlines() if "imag" in line and "=" in line][-1].split("=")[1])
-    assert sizing.mim_capacitance(item, 23.4, 17.1) == pytest.approx(simulated, rel=1e-4)
+    assert (sizing.mim_capacitance(item, 23.4, 17.1) == pytest.approx(sign * simulated, rel=1e-4, abs=0)) == (sign == 1)
 
 
 def test_mim_side_against_hand():

@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 from jolif import measure
 from jolif.measure import MeasureError
 
+from signs import SIGNS
+
 CASES = ROOT / "tests" / "cases" / "measure"
 FCLK = 25.6e6
 
@@ -466,11 +468,12 @@ def test_hd3_rejects_a_harmonic_without_power():
 
 # fundamental level
 
-def test_predicted_charge_against_hand():
+@SIGNS
+def test_predicted_charge_against_hand(sign):
     # 2/pi 1.25 V / 23595.4731 ohm = 33.7257 uA at baseband, times Ts = 39.0625 ns gives
     # 1.317412 pC, and sin(x)/x at x = pi 4/1024 = 0.0122718 is 0.999975, so 1.317379 pC
     found = measure.predicted_charge(25.6e6, 1024, 4, 1.25, 23595.4731)
-    assert found == pytest.approx(1.317379e-12, rel=1e-6)
+    assert (found == pytest.approx(sign * 1.317379e-12, rel=1e-6, abs=0)) == (sign == 1)
 
 
 @pytest.mark.parametrize("error_db, passes", [(2.99, True), (3.01, False), (-2.99, True), (-3.01, False)])

@@ -13,6 +13,8 @@ import pytest
 from jolif import design, kit, measure, ngspice, noise, spec
 from jolif.noise import NoiseError
 
+from signs import SIGNS
+
 FAULT = kit.ROOT / "tests" / "faults" / "jitter_one_edge.patch"
 PERIOD = 1 / noise.RATE
 OSR = noise.LOOP["osr"]
@@ -192,7 +194,8 @@ def test_same_seed_gives_the_same_clock():
     assert first != other
 
 
-def test_clock_edges_carry_the_jitter():
+@SIGNS
+def test_clock_edges_carry_the_jitter(sign):
     clock = noise.jittered_clock(PERIOD, 20001, 0.1e-9, sigma=4.5e-12, seed=3)
     name, node, times, levels = parse_source(clock.source("vclk", "clk"))
     assert (name, node) == ("vclk", "clk")
@@ -203,7 +206,7 @@ def test_clock_edges_carry_the_jitter():
     middles = (np.array(times[1::2]) + np.array(times[2::2])) / 2
     ideal = PERIOD / 2 + PERIOD / 2 * np.arange(20001)
     rms = float(np.sqrt(np.mean((middles - ideal) ** 2)))
-    assert rms == pytest.approx(4.5e-12, rel=0.03)
+    assert (rms == pytest.approx(sign * 4.5e-12, rel=0.03, abs=0)) == (sign == 1)
     assert np.array_equal(levels[1::4], ["0"] * len(levels[1::4]))
     assert np.array_equal(levels[2::4], ["{vdd}"] * len(levels[2::4]))
     assert np.array_equal(levels[3::4], ["{vdd}"] * len(levels[3::4]))
@@ -287,9 +290,10 @@ def test_ngspice_reads_the_clock(tmp_path):
     assert np.max(vectors["v(clk)"]) == pytest.approx(3.3)
 
 
-def test_edge_errors_rms_and_seed():
+@SIGNS
+def test_edge_errors_rms_and_seed(sign):
     errors = noise.edge_errors(40000, 4.5e-12, 11)
-    assert float(np.std(errors)) == pytest.approx(4.5e-12, rel=0.03)
+    assert (float(np.std(errors)) == pytest.approx(sign * 4.5e-12, rel=0.03, abs=0)) == (sign == 1)
     assert np.array_equal(errors, noise.edge_errors(40000, 4.5e-12, 11))
     assert not np.array_equal(errors, noise.edge_errors(40000, 4.5e-12, 12))
 

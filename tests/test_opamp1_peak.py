@@ -6,6 +6,8 @@ import pytest
 from jolif import design, kit, measure, mixer, ngspice, peak, sizing, spec
 from jolif.measure import MeasureError
 
+from signs import SIGNS
+
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 RESULTS = kit.ROOT / "build" / "opamp1" / "peak.json"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -157,13 +159,14 @@ def write_record(folder, vectors, params=None):
     return folder
 
 
-def test_synthetic_record_reads(tmp_path):
+@SIGNS
+def test_synthetic_record_reads(tmp_path, sign):
     figures = peak.read(write_record(tmp_path, synthetic()))
     for value in figures["tone_levels_db"]["mixer_db"] + figures["tone_levels_db"]["loop_db"]:
         assert abs(value) < 0.01
     assert figures["least_over_bias"]["xm5"] == pytest.approx(1 - 50e-6 / BIAS, rel=1e-9)
     assert figures["least_over_bias"]["xm7"] == pytest.approx(1.0, rel=1e-12)
-    assert figures["dac_response_c"][0] == pytest.approx(PULSE * PERIOD / 2, rel=0.05)
+    assert (figures["dac_response_c"][0] == pytest.approx(sign * PULSE * PERIOD / 2, rel=0.05, abs=0)) == (sign == 1)
     assert figures["im3_dbc"]["loop"] < -140
 
 

@@ -9,6 +9,8 @@ import pytest
 
 from jolif import kit, measure, mixer, ngspice, noise, proxy, spec
 
+from signs import SIGNS
+
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 SIZES = kit.ROOT / "tests" / "cases" / "proxy" / "sizes.json"
 PERIOD = 1 / 25.6e6
@@ -58,13 +60,14 @@ def test_every_resistor_arm_is_one_body(text):
     assert len(set(ends)) == len(ends)
 
 
-def test_noise_sources_one_per_pair_with_a_fixed_seed(text):
+@SIGNS
+def test_noise_sources_one_per_pair_with_a_fixed_seed(text, sign):
     sources = instances(text, r"^v\S+ .*trnoise\(")
     assert sorted(fields[0] for fields in sources) == ["vndac", "vnin", "vnop"]
     for fields in sources:
         amplitude, step, alpha, flicker = re.search(r"trnoise\(([^)]*)\)", " ".join(fields)).group(1).split()
         assert float(amplitude) > 0 and float(alpha) == 0 and float(flicker) == 0
-        assert float(step) == pytest.approx(PERIOD / proxy.NOISE_STEPS_PER_CLOCK, rel=1e-8)
+        assert (float(step) == pytest.approx(sign * PERIOD / proxy.NOISE_STEPS_PER_CLOCK, rel=1e-8, abs=0)) == (sign == 1)
     options = instances(text, r"^\.options ")
     assert len(options) == 1 and f"seed={proxy.NOISE_SEED}" in options[0]
 
