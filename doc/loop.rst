@@ -40,6 +40,8 @@ The RC products of the loop move with the kit's resistor and capacitor corners. 
 
 For each out-of-band gain from 1.25 to 1.55 in steps of 0.05, the NTF is realised, scaled and simulated at the three corners with its limiters. A gain whose loop at some corner is not stable up to the scaling level, or does not leave its limiters within 256 clocks of an overload (``ntf.recovery``: a tone at -6 dBFS of a 0.7 full scale for 2048 clocks, at twice the DAC amplitude for 2048, then at -6 dBFS again), is unusable. For the others ``ntf.k_limit`` gives the largest k of the grid 0.55 to 0.85 (steps of 0.01) at and below which every corner keeps two -6 dBFS tones below -84.5 dBc and an MSA of at least -4 dBFS. The 0.5 dB inside the -84 dBc limit leaves room for the netlisted loop, whose values sit on the grid and whose input switch moves with the corner. ``ntf.choose`` takes the largest k that some gain reaches and then the largest gain that reaches it. A design that reaches no k is refused with its best figures. In one run the IM3 of a single-bit loop moves by about 2 dB rms with the tones' starting phases, so every figure is averaged over eight phase pairs, and a k counts only when every smaller k of the grid passes too.
 
+At every usable gain ss_hot has the best IM3 and MSA of the three corners and is the last to leave its limiters after an overload, so on the design's own loop only the recovery can make it the limiting corner. ``tests/test_ntf.py`` builds the corner models of the design's gain and RC factors and runs ``ntf.choose`` on them at k = 0.60 with the recovery limit one clock below ss_hot's 18 clocks (14 at tt and 9 at ff_cold). The gain is refused for ss_hot alone, with ss_hot first or last among the corners, and chosen when ss_hot is left out.
+
 .. list-table:: Gain table of the design (IM3 at the chosen k = 0.70)
    :header-rows: 1
 

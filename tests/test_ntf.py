@@ -1,9 +1,10 @@
+import json
 import math
 
 import numpy as np
 import pytest
 
-from jolif import ntf
+from jolif import kit, loop, ntf, spec
 
 
 @pytest.mark.parametrize("style", ntf.STYLES)
@@ -278,3 +279,46 @@ def test_quantisation_noise_against_the_ntf():
     measured = ntf.noise_db(ntf.ntf_model(found), 64, 0.4)
     linear = 10 * math.log10(1 / 3 / 64 / 0.5) + found.in_band_db(64)
     assert measured == pytest.approx(linear, abs=6)
+
+
+# the corner rule on the design's own loop
+
+# a k at which every corner keeps its IM3 and MSA, so only the recovery can refuse the gain
+RULE_K = 0.6
+
+
+@pytest.fixture(scope="module")
+def design_corners(built):
+    inputs = spec.load(kit.ROOT / "designs" / "ifsdm.toml")
+    record = json.loads((built / "loop" / "sizing.json").read_text())
+    factors, gain = record["rc_factors"], record["gain"]
+    assert set(factors) == {item.name for item in kit.corners()}
+    found = ntf.synthesize(inputs.order, inputs.osr, inputs.style, gain)
+    models = loop.corner_models(found, inputs.compensation, loop.dac_duty(inputs.sampling_rate_hz), factors)
+    recovered = {name: ntf.recovery(model) for name, model in models.items()}
+    return inputs, gain, models, recovered
+
+
+def corner_choice(design_corners, names):
+    inputs, gain, models, _ = design_corners
+    return ntf.choose(inputs.order, inputs.osr, inputs.style, lambda found: {name: models[name] for name in names},
+                      loop.msa_limit(kit.LIMITS), gains=(gain,), ks=(RULE_K,))
+
+
+@pytest.mark.parametrize("names", [("ss_hot", "tt", "ff_cold"), ("tt", "ff_cold", "ss_hot")])
+def test_slow_corner_alone_refuses_the_design_gain(design_corners, monkeypatch, names):
+    # the slow RC corner recovers last from the overload (18 clocks against 14 at tt and 9 at ff_cold
+    # at gain 1.35), far inside the 256 clocks allowed, so the case sets the limit one clock under it
+    inputs, gain, _, recovered = design_corners
+    limit = recovered["ss_hot"] - 1
+    assert all(recovered[name] <= limit for name in ("tt", "ff_cold")), recovered
+    monkeypatch.setattr(ntf, "RECOVERY_LIMIT", limit)
+    with pytest.raises(ntf.NtfError, match=f"gain {gain}: no recovery from overload within {limit} clocks at ss_hot$"):
+        corner_choice(design_corners, names)
+
+
+def test_design_gain_passes_with_the_slow_corner_left_out(design_corners, monkeypatch):
+    inputs, gain, _, recovered = design_corners
+    monkeypatch.setattr(ntf, "RECOVERY_LIMIT", recovered["ss_hot"] - 1)
+    chosen, k, table = corner_choice(design_corners, ("tt", "ff_cold"))
+    assert (chosen, k) == (gain, RULE_K), table
