@@ -9,6 +9,8 @@ import pytest
 
 from jolif import kit, measure, mixer, ngspice, noise, proxy, spec
 
+from signs import SIGNS
+
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 SIZES = kit.ROOT / "tests" / "cases" / "proxy" / "sizes.json"
 PERIOD = 1 / 25.6e6
@@ -58,13 +60,14 @@ def test_every_resistor_arm_is_one_body(text):
     assert len(set(ends)) == len(ends)
 
 
-def test_noise_sources_one_per_pair_with_a_fixed_seed(text):
+@SIGNS
+def test_noise_sources_one_per_pair_with_a_fixed_seed(text, sign):
     sources = instances(text, r"^v\S+ .*trrandom\(")
     assert sorted(fields[0] for fields in sources) == ["vndac", "vnin", "vnop"]
     for fields in sources:
         kind, step, delay, sigma, mean = re.search(r"trrandom\(([^)]*)\)", " ".join(fields)).group(1).split()
         assert int(kind) == 2 and float(sigma) > 0 and float(mean) == 0 and float(delay) == 0
-        assert float(step) == pytest.approx(PERIOD / 4, rel=1e-8)
+        assert (float(step) == pytest.approx(sign * PERIOD / 4, rel=1e-8, abs=0)) == (sign == 1)
     assert "trnoise" not in text
     options = instances(text, r"^\.options ")
     assert len(options) == 1 and f"seed={proxy.NOISE_SEED}" in options[0]

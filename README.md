@@ -11,7 +11,7 @@ make build    # sizes, netlists and draws designs/ifsdm.toml into build/
 make test     # runs the test suite
 ```
 
-Both install the Python packages of `requirements.txt` first. `make signoff` builds and then runs `signoff run signoff/ifsdm.toml`. `.ci/run` is the CI entry point: it runs `make test`, builds, checks the guard rings of the built cells (`python -m jolif.layout.guard_rings`), runs the sign-off and prints `signoff/pending`.
+Both install the Python packages of `requirements.txt` first. `make signoff` builds and then runs `signoff run signoff/ifsdm.toml`. `.ci/run` is the CI entry point: it runs `make test`, builds, checks the guard rings of the built cells (`python -m jolif.layout.guard_rings`) and holds each built cell against its sizing record (`python -m jolif.layout.built`), runs the sign-off and prints `signoff/pending`.
 
 ## Tools
 
