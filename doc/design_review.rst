@@ -464,3 +464,133 @@ The loop synthesis was checked after it landed (``jolif/ntf.py``, ``jolif/loop.p
      - low
      - It is read from the specification's stretch row.
      - ``tests/test_loop_sizing.py::test_im3_limit_from_the_specification``.
+
+Review of the run-time and noise plan
+-------------------------------------
+
+After the loop synthesis, opamp 1, the first integrator and the timing proxy landed, the plan was changed where the proxy's measurements and the loop's figures disagreed with it (run time in CI, noise sources, the loop choice, the summing network, the first integrator's linearity), and one reviewer who had no part in the change read the requirements and the changed plan for failures against the budgets. With it came a draw of seven mutations of what had landed (seed 20261220), each run through the tests and, where it touched the built cells, ``signoff run``. Five were killed by tests, and one survived both the tests and sign-off. Table 5 gives each finding with its fix and the test, run or later issue that covers it. T1 to T5 are carried mostly by the cells and benches still to come, and the draw's findings (D1 to D4) are repaired here.
+
+.. list-table:: Table 5. Review of the run-time and noise plan
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The count of top runs left out the symmetric-overlap entry (24 units,
+       not 21), and the per-run budget of 400 s was not reached: the proxy
+       read 541 s at ff_cold scaled, and a direct run took 15 % more than its
+       scaled figure.
+     - high
+     - CI runs 18 units of the extracted top. Each fault is caught by the
+       cheapest row its cause reaches, and the top-level entries on ``im3``
+       and ``sndr_peak`` run at a release. The per-run budget is a ratio
+       against the present proxy kept as a fixed reference (at most 40 %,
+       goal 25 %), with at most 80 time points a clock.
+     - The reference in ``benches/reference/`` and ``python -m jolif.proxy
+       --ratio``, which read 0.983 for the reference against itself at tt
+       (doc/run_time.rst). The top's own ratio and the fault entries come with
+       the cells of the next issues (integrators 2 and 3, the comparator,
+       DAC logic and LO driver) and the modulator at schematic level, under
+       ``plan:check:run_time``.
+   * - T2
+     - A single-bit loop's bitstream changes with reltol, so two single runs
+       cannot choose the simulator settings: two baseline runs already
+       differed by 2.5 dB in SNDR.
+     - high
+     - Mean SNDR and IM3 over four seeds and tone phases, within 1 dB or
+       within the tight settings' own spread where larger, at every corner,
+       outside CI. Noise sources are seeded ``trrandom`` sources, so a seed
+       gives the same noise at every setting.
+     - ``tests/test_proxy_noise.py`` (two runs of one seed give the same
+       bitstream). The ``trtol`` study on the reference (doc/run_time.rst).
+       The study on the schematic and extracted top comes with the
+       modulator at schematic level, under
+       ``plan:check:simulator_settings``.
+   * - T3
+     - The loop alone was allowed the whole -84 dBc stretch row: at
+       k = 0.70 it reads -85.1 dBc at ff_cold, which with the mixer's and
+       the first integrator's -92 dBc shares sums to -83.6 dBc. The dynamic
+       range came to about 79.5 dB at tt and 77 dB at ss_hot.
+     - high
+     - k and the out-of-band gain are chosen with the loop's IM3 added in
+       power to the mixer's estimate and the first integrator's measured
+       IM3, below -84.5 dBc at every RC corner, and for the highest
+       worst-corner dynamic range, with the slow corner's lever named.
+     - The issue on the loop choice for the worst-corner dynamic range,
+       under ``plan:spec:dynamic_range`` and ``plan:spec:im3_stretch``.
+   * - T4
+     - Opamp 1's IM3 in the peak bench (-84.4, -88.0 and -79.9 dBc) misses
+       its -92 dBc share. The plan placed the peak current at ss_hot,
+       although the bodies are lowest at ff_cold, and left out the summing
+       capacitors' kick at the falling clock edge.
+     - medium
+     - The peak is taken at ff_cold with the kick. The output stage is
+       chosen with its IM3 share in view, and what it adds is paid for by a
+       named cut in the device and power tables.
+     - The issue on the loop choice and the first integrator's IM3 share,
+       under ``plan:check:first_integrator_linearity`` and
+       ``miss:test:opamp1_peak_headroom_ff_cold``.
+   * - T5
+     - The planned linearity check could not read its reference: with the
+       mixer in the bench an ideal opamp still reads -95 dBc at ss_hot, and
+       in closed loop the tones cancel at the integrator's output.
+     - medium
+     - Only the replayed-bitstream bench stays. The share is the difference
+       between the built and an ideal opamp in it, with the same input,
+       bits, mixer and seed, referred to the input, and two ideal-opamp runs
+       must agree below -110 dBc.
+     - The same issue, under ``plan:check:first_integrator_linearity``.
+   * - D1
+     - Opamp 1's Miller capacitors written at half their area into the
+       netlist and the layout after sizing, with ``miller.c`` in the record
+       kept at 0.665 pF, passed every test and sign-off, because the opamp's
+       checks sized afresh and never saw the built cell. Only the printed
+       ``int1_charge`` stretch figure moved (0.51 to 3.2).
+     - high
+     - ``python -m jolif.layout.built`` holds every built cell's netlist and
+       GDS against its sizing record (each device's w, l, nf and m, each
+       resistor body and each MiM unit), and CI runs it after the build.
+       Opamp 1's gain, unity-gain and phase-margin checks read the built
+       netlist.
+     - ``tests/test_built.py::test_miller_capacitor_halved_after_sizing_fails``
+       and the cases one grid step off in either view.
+       ``tests/test_opamp1.py``: the halved capacitors fall outside the phase
+       margin's agreement at every corner. The unity-gain frequency rises
+       1.5 times, not 2 (``miss:test:opamp1_halved_miller_unity_rise``,
+       ``miss:test:opamp1_halved_miller_unity_ss_hot``).
+   * - D2
+     - ``pytest.approx`` with only ``rel`` keeps an absolute tolerance of
+       1e-12, larger than the charges compared (about 1e-14 C), so a hand
+       charge of -7.5e-15 C accepted a computed +1.4e-14 C in the gap,
+       instant-commutation and bridge tests.
+     - medium
+     - Every comparison of charges, times and capacitances under about
+       1e-8 takes ``abs=0``.
+     - Each such case runs again with its expected figure's sign turned
+       round, which must fail (``tests/signs.py``), in the charge-error,
+       gm/ID, integrator, MiM array, loop sizing, measurement, noise, peak
+       and proxy tests.
+   * - D3
+     - The NTF choice's rule that every corner holds was tested only by one
+       synthetic ``k_limit`` case, so a choice that skipped ss_hot was caught
+       by accident.
+     - medium
+     - A case on the design's own loop in which ss_hot alone limits the
+       choice.
+     - ``tests/test_ntf.py``: with the recovery limit one clock under
+       ss_hot's 18 clocks the design's gain is refused at ss_hot alone, in
+       either order of the corners, and chosen when ss_hot is left out.
+   * - D4
+     - Two mutants (the jitter estimate with the whole clock as its pulse,
+       the peak bench's least current read as the greatest) were first
+       stopped by strict listed misses turning into passes, and their own
+       tests sat later in the run.
+     - low
+     - None needed. The draw found their own tests failing on them, and
+       those tests are kept.
+     - ``tests/test_noise.py`` and ``tests/test_opamp1_peak.py``. The two
+       mutants were not run again for this table.
