@@ -15,8 +15,14 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
 
 def workers(runs: int) -> int:
-    """Parallel ngspice runs, one thread each, never more than the machine's cores."""
-    return max(1, min(runs, os.cpu_count() or 1))
+    """Parallel ngspice runs, one thread each, never more than this process's share of the cores it may use."""
+    cores = len(os.sched_getaffinity(0))
+
+    # pytest-xdist starts this many test processes on the same cores
+    processes = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    if processes < 1:
+        raise ValueError(f"PYTEST_XDIST_WORKER_COUNT is {processes}")
+    return max(1, min(runs, cores // processes))
 
 
 def run(deck: str, folder: Path | None = None, name: str = "run", max_seconds: int = 3000) -> str:
