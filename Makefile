@@ -10,8 +10,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 build: deps
 	$(PYTHON) -m jolif build $(DESIGN)
 
+# one pytest-xdist worker for each core this process may run on, whole files to a worker, long studies first
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') --dist loadfile --no-loadscope-reorder --durations=20 tests
 
 signoff: build
 	signoff run signoff/ifsdm.toml

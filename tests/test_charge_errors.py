@@ -306,9 +306,8 @@ def inputs():
 
 
 @pytest.fixture(scope="module")
-def sized(inputs):
-    found = design.sized(inputs)
-    return found["mixer"], found["opamp"]
+def sized(sized_design):
+    return sized_design["mixer"], sized_design["opamp"]
 
 
 @pytest.fixture(scope="module")

@@ -2,24 +2,25 @@ import json
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jolif import kit, ngspice
+from jolif import kit
 
 FAULT = kit.ROOT / "tests" / "faults" / "mixer_quarter_width.patch"
 COPIED = ("jolif", "templates", "designs", "signoff", "benches")
 
 
-def copy_project(target: Path) -> None:
+def copy_project(target: Path, built: Path) -> None:
     for name in COPIED:
         shutil.copytree(kit.ROOT / name, target / name, ignore=shutil.ignore_patterns("__pycache__"))
 
-    # signoff copies the build with the project, so the loop synthesis is reused from its cache as there
-    cache = kit.ROOT / "build" / "loop" / "synthesis.json"
-    if cache.exists():
-        (target / "build" / "loop").mkdir(parents=True)
-        shutil.copyfile(cache, target / "build" / "loop" / "synthesis.json")
+    # signoff copies the build with the project, so the loop synthesis and the gm/ID tables are
+    # reused from their caches as there, each only while its record matches
+    (target / "build" / "loop").mkdir(parents=True)
+    shutil.copyfile(built / "loop" / "synthesis.json", target / "build" / "loop" / "synthesis.json")
+    (target / "build" / "gmid").mkdir()
+    for table in (built / "gmid").glob("*.npz"):
+        shutil.copyfile(table, target / "build" / "gmid" / table.name)
 
 
 def build(root: Path) -> None:
@@ -27,15 +28,13 @@ def build(root: Path) -> None:
                    capture_output=True, text=True)
 
 
-def test_quarter_width_fault_leaves_bench_decks_alone(tmp_path):
-    clean = tmp_path / "clean"
+def test_quarter_width_fault_leaves_bench_decks_alone(built, tmp_path):
+    # the session's build of the unchanged project is the clean side
+    clean = built.parent
     faulty = tmp_path / "faulty"
-    copy_project(clean)
-    copy_project(faulty)
+    copy_project(faulty, built)
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=faulty, check=True, capture_output=True)
-
-    with ThreadPoolExecutor(max_workers=ngspice.workers(2)) as pool:
-        list(pool.map(build, (clean, faulty)))
+    build(faulty)
 
     decks = sorted(path.name for path in (clean / "build" / "benches").glob("*.sp"))
     assert decks == ["mixer_hd3.sp"]

@@ -330,13 +330,7 @@ def test_build_reuses_a_matching_table_and_remakes_another(tmp_path, monkeypatch
     gmid.load(gmid.NFET, corner, tmp_path)
 
 
-# the table check against ngspice
-
-@pytest.fixture(scope="module")
-def built():
-    # the build's own tables, made once and reused while their record holds
-    return gmid.build(workers=ngspice.workers(3))
-
+# the table check against ngspice, on the tables of the session's build
 
 @pytest.mark.parametrize("device", gmid.DEVICES)
 @pytest.mark.parametrize("corner", [item.name for item in kit.corners()])

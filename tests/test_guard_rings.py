@@ -6,14 +6,13 @@ import sys
 import klayout.db as db
 import pytest
 
-from jolif import design, kit, spec
+from jolif import kit
 from jolif.guard_rings import GuardRingError, check, find_devices, holes, innermost, main, read
 from jolif.layout import layers as lay
 from jolif.layout.mixer import draw_mixer
 from jolif.layout.primitives import RING
 
 GENERATOR = kit.ROOT / "tests" / "cases" / "guard_rings" / "generate.py"
-DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 
 TWO_FINGERS = {"switch": {"w": 10.0, "l": 0.5, "nf": 2}, "resistor": {"w": 1.41, "l": 35.0, "bends": 1}}
 ONE_FINGER = {"switch": {"w": 4.0, "l": 0.6, "nf": 1}, "resistor": {"w": 0.35, "l": 12.0, "bends": 0}}
@@ -346,9 +345,9 @@ def test_mixer_one_gapped_ring_fails_that_switch(mixer_gds, tmp_path, switch):
     assert "no closed p+ tap ring" in results[switch].reason
 
 
-def test_mixer_of_the_design_passes(tmp_path):
+def test_mixer_of_the_design_passes(sized_design, tmp_path):
     path = tmp_path / "ifsdm_mixer.gds"
-    draw_mixer(design.sized(spec.load(DESIGN))["mixer"], str(path))
+    draw_mixer(sized_design["mixer"], str(path))
     done = subprocess.run([sys.executable, "-m", "jolif.guard_rings", str(path), "ifsdm_mixer", "--each"],
                           cwd=kit.ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from jolif import charge_errors, cli, int1_charge, kit, ngspice, sizing, spec
+from jolif import charge_errors, int1_charge, kit, ngspice, sizing, spec
 from jolif.mixer import MixerError
 
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
@@ -16,13 +16,7 @@ SCRIPT = kit.ROOT / "benches" / "int1_charge.py"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 
 
-# the bench reads the built cell netlist and sizes, so the module builds the design first; the
-# gm/ID tables and the loop choice are cached in build/, and CI's own build follows the tests
-@pytest.fixture(scope="module")
-def built():
-    cli.build(DESIGN, kit.ROOT / "build")
-
-
+# the bench reads the cell netlist and sizes of the session's build, which CI's own build reuses
 @pytest.fixture(scope="module")
 def inputs(built):
     sizes = {name: json.loads((kit.ROOT / "build" / name / "sizing.json").read_text()) for name in ("mixer", "opamp1")}

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from jolif import design, kit, measure, mixer, ngspice, spec, transient
+from jolif import kit, measure, mixer, netlist, ngspice, spec, transient
 
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 
@@ -12,16 +12,20 @@ DRIVES = {"slow": (0.1e-9, 0.2e-9), "ideal": (20e-12, 20e-12)}
 
 
 @pytest.fixture(scope="module")
-def lo_edges(tmp_path_factory):
+def lo_edges(sized_design, bench_runs, tmp_path_factory):
     inputs = spec.load(DESIGN)
-    sizes = design.sized(inputs)["mixer"]
+    sizes = sized_design["mixer"]
     folder = tmp_path_factory.mktemp("lo_edges")
 
+    # a drive with the bench's own edges is the bench itself, run once a session
     def run(job):
         corner, name = job
         edge, gap = DRIVES[name]
-        where = folder / f"{corner}_{name}"
-        hd3 = transient.mixer_hd3(inputs, sizes, kit.corner(corner), where, lo_edge=edge, lo_gap=gap)
+        if (edge, gap) == (netlist.LO_EDGE, netlist.LO_GAP):
+            where, hd3 = bench_runs[corner].folder, bench_runs[corner].hd3_db
+        else:
+            where = folder / f"{corner}_{name}"
+            hd3 = transient.mixer_hd3(inputs, sizes, kit.corner(corner), where, lo_edge=edge, lo_gap=gap)
         fundamental, _ = measure.run_levels(where)
         return job, {"edge_s": edge, "gap_s": gap, "hd3_db": hd3, "fundamental_db": fundamental}
 

@@ -16,8 +16,8 @@ def inputs():
 
 
 @pytest.fixture(scope="module")
-def found(inputs):
-    return design.sized(inputs)
+def found(sized_design):
+    return sized_design
 
 
 def band_noise_db(series, dac, dac_amplitude):

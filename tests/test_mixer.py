@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from jolif import design, kit, mixer, netlist, ngspice, spec, transient
+from jolif import kit, mixer, netlist, ngspice, spec, transient
 
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 BASEBAND_DB = -20 * math.log10(3)
@@ -186,8 +186,8 @@ def test_size_needs_a_full_scale():
 # the invariant: estimate against a transient of the schematic cell
 
 @pytest.fixture(scope="module")
-def sized():
-    return design.sized(spec.load(DESIGN))["mixer"]
+def sized(sized_design):
+    return sized_design["mixer"]
 
 
 def test_sizes_pass_the_kit_rules(sized):
@@ -259,7 +259,7 @@ def test_goal_holds_the_sizing_margin():
 
 
 @pytest.fixture(scope="module")
-def transients(sized, tmp_path_factory):
+def transients(sized, bench_runs, tmp_path_factory):
     inputs = spec.load(DESIGN)
     folder = tmp_path_factory.mktemp("transients")
 
@@ -277,8 +277,10 @@ def transients(sized, tmp_path_factory):
         where = folder / f"{kind}_{name.replace(':', '_')}"
         if kind == "im3":
             return job, transient.mixer_im3(inputs, sized, corner, where, each)
-        cell = plain if name.endswith(":switch") else None
-        return job, transient.mixer_hd3(inputs, sized, corner, where, cell=cell)
+        # the bench at each corner is run once a session
+        if not name.endswith(":switch"):
+            return job, bench_runs[name].hd3_db
+        return job, transient.mixer_hd3(inputs, sized, corner, where, cell=plain)
 
     jobs = [(item.name, kind) for item in kit.corners() for kind in ("hd3", "im3")] + [("ff_cold:switch", "hd3")]
     with ThreadPoolExecutor(max_workers=ngspice.workers(len(jobs))) as pool:

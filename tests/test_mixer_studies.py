@@ -17,9 +17,6 @@ CORNERS = ["tt", "ss_hot", "ff_cold"]
 RELTOL_STEP = 10
 HD3_AGREEMENT_DB = 0.5
 
-# ngspice runs of this file at a time
-RUNS = 2
-
 # the switches carry no current, so the cell sits in equilibrium and its short-circuit
 # noise is exactly 4kT/R per side. The hand figure holds to 1e-5 with plain elements;
 # 1 % lies well under the switch's share of 2 to 6 %, and far under a factor of 2.
@@ -37,8 +34,8 @@ def inputs():
 
 
 @pytest.fixture(scope="module")
-def sized(inputs):
-    return design.sized(inputs)["mixer"]
+def sized(sized_design):
+    return sized_design["mixer"]
 
 
 def estimate_at(sizes, name):
@@ -112,7 +109,7 @@ def hd3_agrees(first, second, limit=HD3_AGREEMENT_DB):
 
 
 @pytest.fixture(scope="module")
-def orientation(inputs, sized, tmp_path_factory):
+def orientation(inputs, sized, bench_runs, tmp_path_factory):
     folder = tmp_path_factory.mktemp("orientation")
     cell = netlist.mixer_cell(sized)
     bench = bench_reltol(netlist.hd3_bench(inputs, sized["vcm"], sized["noise_resistance"]))
@@ -129,13 +126,17 @@ def orientation(inputs, sized, tmp_path_factory):
         name, variant, reltol = job
         where = folder / f"{name}_{variant}_{reltol:g}"
         try:
-            ngspice.run(hd3_deck(inputs, sized, kit.corner(name), variants[variant], reltol), where, name="run")
+            # the run at the bench's own reltol is the bench itself, run once a session
+            if (variant, reltol) == ("schematic", bench):
+                where = bench_runs[name].folder
+            else:
+                ngspice.run(hd3_deck(inputs, sized, kit.corner(name), variants[variant], reltol), where, name="run")
         except ngspice.SimulationError as error:
             last = [line.strip() for line in str(error).splitlines() if line.strip()][-1]
             return job, (None, last)
         return job, (round(measure.run_hd3_db(where), 2), None)
 
-    with ThreadPoolExecutor(max_workers=RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=ngspice.workers(len(jobs))) as pool:
         figures = dict(pool.map(run, jobs))
     table = {"bench_reltol": bench, "reference_reltol": reference}
     for name in CORNERS:
@@ -252,9 +253,8 @@ def noise_agrees(density, hand, tolerance=NOISE_TOLERANCE):
     return abs(density / hand - 1) <= tolerance
 
 
-def band_db(inputs, density):
+def band_db(inputs, density, amplitude):
     """In-band noise against the DAC-equivalent amplitude, the tone taken down with 2/pi."""
-    amplitude = design.synthesis(inputs)[1]["dac_amplitude"]
     signal = (2 / math.pi * amplitude) ** 2 / 2
     return 10 * math.log10(density * inputs.bandwidth_hz / signal)
 
@@ -270,8 +270,9 @@ NOISE_CASES = {
 
 
 @pytest.fixture(scope="module")
-def noise(inputs, sized):
+def noise(inputs, sized, sized_design):
     cell = netlist.mixer_cell(sized)
+    amplitude = sized_design["context"]["dac_amplitude"]
     jobs = [(name, case) for name in CORNERS for case in NOISE_CASES]
 
     def run(job):
@@ -288,11 +289,11 @@ def noise(inputs, sized):
             "density_a2_hz": density,
             "hand_a2_hz": hand,
             "ratio": round(density / hand, 4),
-            "band_db": round(band_db(inputs, referred), 2) if referred > 0 else None,
-            "hand_band_db": round(band_db(inputs, hand * resistance ** 2), 2),
+            "band_db": round(band_db(inputs, referred, amplitude), 2) if referred > 0 else None,
+            "hand_band_db": round(band_db(inputs, hand * resistance ** 2, amplitude), 2),
         }
 
-    with ThreadPoolExecutor(max_workers=RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=ngspice.workers(len(jobs))) as pool:
         found = dict(pool.map(run, jobs))
     table = {"frequency_hz": NOISE_FREQUENCY}
     for name, case in jobs:

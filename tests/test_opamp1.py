@@ -110,10 +110,8 @@ def test_in_band_against_hand():
 # the opamp in its integrator
 
 @pytest.fixture(scope="module")
-def checked(tmp_path_factory):
-    inputs = spec.load(DESIGN)
-    found = design.sized(inputs)
-    mixer_sizes, sizes = found["mixer"], found["opamp"]
+def checked(sized_design, tmp_path_factory):
+    mixer_sizes, sizes = sized_design["mixer"], sized_design["opamp"]
     cell = netlist.opamp1_cell(sizes)
     folder = tmp_path_factory.mktemp("opamp1")
     found = {}

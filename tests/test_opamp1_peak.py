@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jolif import design, kit, measure, mixer, ngspice, peak, sizing, spec
+from jolif import kit, measure, mixer, ngspice, peak, sizing, spec
 from jolif.measure import MeasureError
 
 DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
@@ -17,9 +17,8 @@ def inputs():
 
 
 @pytest.fixture(scope="module")
-def sized(inputs):
-    found = design.sized(inputs)
-    return found["mixer"], found["opamp"]
+def sized(sized_design):
+    return sized_design["mixer"], sized_design["opamp"]
 
 
 @pytest.fixture(scope="module")

@@ -4,9 +4,7 @@ import math
 
 import pytest
 
-from jolif import design, kit, mixer, rules, sizing, spec
-
-DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
+from jolif import kit, mixer, rules, sizing
 
 
 def fake_mixer(resistances):
@@ -52,8 +50,8 @@ def test_noise_gm_with_a_smaller_dac_resistance():
 
 
 @pytest.fixture(scope="module")
-def sized():
-    return design.sized(spec.load(DESIGN))["opamp"]
+def sized(sized_design):
+    return sized_design["opamp"]
 
 
 def test_sizes_on_the_grid_and_the_kit_rules(sized):

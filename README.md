@@ -17,7 +17,7 @@ Both install the Python packages of `requirements.txt` first. `make signoff` bui
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with numpy, scipy, sympy, jinja2, pytest, docutils | the tool and its tests |
+| Python 3.11 with numpy, scipy, sympy, jinja2, pytest, pytest-xdist, docutils | the tool and its tests |
 | klayout (the `klayout.db` module) | drawing the layout |
 | ngspice | sizing sweeps, benches, the HD3 estimate's second source |
 | Magic, Netgen, KLayout | DRC, LVS and extraction, as run by `signoff` |
