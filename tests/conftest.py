@@ -13,14 +13,24 @@ DESIGN = kit.ROOT / "designs" / "ifsdm.toml"
 BUILD = kit.ROOT / "build"
 
 # modules of the long ngspice studies, longest first
-LONG_FIRST = ["test_opamp1_peak.py", "test_mixer_studies.py", "test_mixer.py", "test_lo_edges.py", "test_faults.py",
-              "test_charge_errors.py", "test_int1_charge.py", "test_opamp1.py", "test_noise.py"]
+LONG_STUDIES = ["test_opamp1_peak.py", "test_mixer_studies.py", "test_mixer.py", "test_lo_edges.py", "test_faults.py",
+                "test_charge_errors.py", "test_int1_charge.py", "test_opamp1.py", "test_noise.py"]
+
+# modules that neither read nor write build/ outside the fixtures below, so they can run beside the
+# build; each passed on its own with no build folder and left none behind
+BUILD_FREE = ["test_build.py", "test_failures.py", "test_guard_rings.py", "test_int1.py", "test_layout.py",
+              "test_layout_int1.py", "test_layout_mim_array.py", "test_layout_opamp1.py", "test_loop.py",
+              "test_measure.py", "test_ngspice.py", "test_ntf.py", "test_proxy.py", "test_rules.py", "test_sizing.py",
+              "test_spec.py"]
 
 
 def pytest_collection_modifyitems(items):
-    # pytest-xdist hands out whole files in this order, so no long study is left to run alone at the end
+    # pytest-xdist hands out whole files in this order: the longest study, whose worker builds, then the
+    # modules that run beside the build, then the other studies, so no long study is left to the end
+    order = LONG_STUDIES[:1] + BUILD_FREE + LONG_STUDIES[1:]
+
     def rank(item):
-        return LONG_FIRST.index(item.path.name) if item.path.name in LONG_FIRST else len(LONG_FIRST)
+        return order.index(item.path.name) if item.path.name in order else len(order)
 
     items.sort(key=rank)
 
@@ -98,7 +108,7 @@ def gather(folder: Path, jobs: dict) -> dict:
     return found
 
 
-@pytest.fixture(scope="session", autouse=True)
+@pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """The build folder after the design has been built once this session."""
 
@@ -112,7 +122,8 @@ def built(tmp_path_factory):
             (folder / "sized.pickle").write_bytes(pickle.dumps(found))
             return found
 
-        # every other worker waits here for the build, so the build takes all the cores
+        # every study waits for the build, so its sweeps take all the cores, beside at most one ngspice
+        # run of each worker busy with a module that does not wait
         with pytest.MonkeyPatch.context() as patch:
             patch.setenv("PYTEST_XDIST_WORKER_COUNT", "1")
             patch.setattr(design, "sized", kept)
@@ -122,6 +133,13 @@ def built(tmp_path_factory):
         return BUILD
 
     return once(session_folder(tmp_path_factory) / "built", build)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def after_the_build(request):
+    # a module off the list may read the build's caches, or make them in place, so it starts after the build
+    if request.path.name not in BUILD_FREE:
+        request.getfixturevalue("built")
 
 
 @pytest.fixture(scope="module")
