@@ -864,7 +864,11 @@ def ratio(deck_path: Path, reference_path: Path, corner: kit.Corner, period: flo
     timings = side_by_side({name: with_models(text, corner) for name, text in texts.items()}, folder, max_seconds)
     found = {name: dict(figures(timings[name], clocks[name]), path=str(path))
              for name, path in (("deck", deck_path), ("reference", reference_path))}
-    return {"corner": corner.name, "ratio": round(timings["deck"].cpu_s / timings["reference"].cpu_s, 3), **found}
+    if not found["reference"]["cpu_s"] > 0:
+        raise ProxyError(f"the reference took {found['reference']['cpu_s']} s, too short a run to divide by")
+
+    # the ratio is taken from the seconds as printed, so the three figures agree for a short deck too
+    return {"corner": corner.name, "ratio": round(found["deck"]["cpu_s"] / found["reference"]["cpu_s"], 3), **found}
 
 
 # the trtol study on the reference

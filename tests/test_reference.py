@@ -167,6 +167,16 @@ def test_ratio_prints_three_figures_for_each_deck(small_ratio):
                                                  rel=0.01)
 
 
+@pytest.mark.parametrize("seconds", [0.004, 0.0])
+def test_ratio_refuses_a_reference_too_short_to_divide_by(tmp_path, monkeypatch, seconds):
+    (tmp_path / "small.sp").write_text(SMALL)
+    timing = proxy.Timing(transient_s=seconds, cpu_s=seconds, wall_s=seconds, timepoints=10, iterations=20, accepted=9,
+                          rejected=1, load=(0.0, 0.0, 0.0))
+    monkeypatch.setattr(proxy, "side_by_side", lambda texts, folder, max_seconds: {name: timing for name in texts})
+    with pytest.raises(proxy.ProxyError, match="too short a run"):
+        proxy.ratio(tmp_path / "small.sp", tmp_path / "small.sp", kit.corner("tt"), PERIOD, tmp_path / "runs")
+
+
 def test_ratio_refuses_a_run_that_fails(tmp_path):
     (tmp_path / "small.sp").write_text(SMALL)
     (tmp_path / "broken.sp").write_text(SMALL.replace("r1 a b 1k", "x1 a b ifsdm_absent"))
