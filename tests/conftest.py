@@ -17,12 +17,12 @@ LONG_STUDIES = ["test_opamp1_peak.py", "test_mixer_studies.py", "test_mixer.py",
                 "test_charge_errors.py", "test_int1_charge.py", "test_opamp1.py", "test_noise.py"]
 
 # modules that neither read nor write build/ outside the fixtures below, so they can run beside the
-# build; each passed on its own with no build folder and left none behind. The last two hold cases on
+# build; each passed on its own with no build folder and left none behind. The last three hold cases on
 # the build's sizes, which wait for it.
-BUILD_FREE = ["test_loop.py", "test_proxy.py", "test_measure.py", "test_ntf.py", "test_int1.py", "test_layout_int1.py",
+BUILD_FREE = ["test_loop.py", "test_proxy.py", "test_measure.py", "test_int1.py", "test_layout_int1.py",
               "test_layout_mim_array.py", "test_layout_opamp1.py", "test_layout.py", "test_failures.py",
-              "test_ngspice.py", "test_rules.py", "test_spec.py", "test_build.py", "test_guard_rings.py",
-              "test_sizing.py"]
+              "test_ngspice.py", "test_rules.py", "test_spec.py", "test_build.py", "test_structure.py",
+              "test_guard_rings.py", "test_sizing.py", "test_ntf.py"]
 
 
 def pytest_collection_modifyitems(items):
