@@ -441,6 +441,32 @@ The levers of the plan were tried one at a time at tt against the baseline. ``re
 
 The combined runs passed the loop check at every corner. A direct run of 2048 clocks at tt (``--corner tt --lever combined --clocks 2048``) took 456 s of CPU time, 15 % above the figure scaled from 128 clocks, and read an SNDR 1.1 dB above the second baseline run, inside the 2.5 dB between the two baseline runs (Runs of 2048 clocks at tt). Whether ``reltol=1e-3`` keeps the signed-off benches accurate at 68 dB must still be shown on the extracted top.
 
+Test suite
+----------
+
+The pytest suite must end within 8 minutes on 2 cores, which holds 960 CPU seconds. ``make test`` runs it on pytest-xdist with one worker for each core the process may use, hands out whole files with the long ngspice studies first, and builds the design once a session for every test that needs it. ``jolif.ngspice.workers`` shares the cores among the workers, so each ngspice run keeps one thread.
+
+.. list-table:: The suite on 2 cores, each a fresh clone with an empty HOME, ``/usr/bin/time -v taskset -c 0,1 make test``
+   :header-rows: 1
+
+   * - Commit
+     - Cases
+     - pytest (s)
+     - CPU (s)
+     - Machine
+   * - ``eb4fb8e``, one ngspice run a test at a time
+     - 1612 passed, 33 xfailed
+     - 1927
+     - 3249
+     - other work on the other six cores
+   * - ``3ff8d1e``, shared build and pytest-xdist
+     - 1953 passed, 36 xfailed
+     - 1178
+     - 2301
+     - quiet
+
+Single runs of the long studies, each on a quiet core, took 170 CPU seconds (the opamp 1 peak bench, 2048 clocks, one corner of three), 44 to 50 (the ``mixer_hd3`` bench, each corner), 62 to 79 (its reltol 1e-7 references at ss_hot and ff_cold) and 39 (the slow LO drive at tt). With the IM3 runs, the fault build and the session's build they come to about 1,600 CPU seconds, more than the budget holds. No deck has been shown not to need its length, because the peak headroom is a minimum over 2048 clocks and the HD3 and IM3 figures are read at the bins of 1024-clock records, so none was shortened and the suite misses its budget (``plan:check:run_time``).
+
 Limits of the proxy
 -------------------
 
