@@ -465,7 +465,7 @@ The pytest suite must end within 8 minutes on 2 cores, which holds 960 CPU secon
      - 2301
      - quiet
 
-Single runs of the long studies, each on a quiet core, took 170 CPU seconds (the opamp 1 peak bench, 2048 clocks, one corner of three), 44 to 50 (the ``mixer_hd3`` bench, each corner), 62 to 79 (its reltol 1e-7 references at ss_hot and ff_cold) and 39 (the slow LO drive at tt). With the IM3 runs, the fault build and the session's build they come to about 1,600 CPU seconds, more than the budget holds. No deck has been shown not to need its length, because the peak headroom is a minimum over 2048 clocks and the HD3 and IM3 figures are read at the bins of 1024-clock records, so none was shortened and the suite misses its budget (``plan:check:run_time``).
+Single ngspice runs of the tests' own decks, one to a quiet core and timed by the CPU time of the ngspice process, took 170 CPU seconds (the opamp 1 peak bench, 2048 clocks, one corner of three), 44 to 50 (the ``mixer_hd3`` bench, each corner), 62 to 79 (its reltol 1e-7 references at ss_hot and ff_cold) and 39 (the slow LO drive at tt). With the IM3 runs, the fault build and the session's build they come to about 1,600 CPU seconds, more than the budget holds. No deck has been shown not to need its length, because the peak headroom is a minimum over 2048 clocks and the HD3 and IM3 figures are read at the bins of 1024-clock records, so none was shortened and the suite misses its budget (``plan:check:run_time``).
 
 Limits of the proxy
 -------------------
